@@ -1,0 +1,64 @@
+CELLS   := ota ota_bias cmfb integrator comparator phasegen
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: run build netlist regenerated rtl test clean
+
+# A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
+run: build
+	signoff sim signoff/cicstep.toml conv_short --corner tt
+
+build: netlist rtl regenerated
+
+# fresh schematics for signoff's rebuilt check against xschem/
+regenerated: $(CELLS:%=build/schematics/%.sch) $(CELLS:%=build/schematics/%.sym)
+
+# SCHEMATICS
+SCHEMATIC_WRITER = tools/schematic/writer.py
+ANALOG_CELLS = ota ota_bias cmfb
+SWITCHED_CELLS = integrator phasegen
+generated = $(foreach cell,$(1),build/schematics/$(cell).sch build/schematics/$(cell).sym)
+
+.PHONY: schematics
+schematics:
+	python3 tools/schematic/analog.py xschem
+	python3 tools/schematic/switched.py xschem
+	python3 tools/schematic/comparator.py xschem
+
+$(call generated,$(ANALOG_CELLS)) &: tools/schematic/analog.py $(SCHEMATIC_WRITER)
+	python3 tools/schematic/analog.py build/schematics
+
+$(call generated,$(SWITCHED_CELLS)) &: tools/schematic/switched.py $(SCHEMATIC_WRITER)
+	python3 tools/schematic/switched.py build/schematics
+
+$(call generated,comparator) &: tools/schematic/comparator.py $(SCHEMATIC_WRITER)
+	python3 tools/schematic/comparator.py build/schematics
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $<
+	@test -s $@
+
+# LOGIC
+RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
+
+rtl: build/rtl/sequencer.vvp
+
+# ngspice's ivlng loader runs this file inside d_cosim
+build/rtl/sequencer.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -s sequencer_cosim -o $@ $(RTL)
+
+# CHECKS
+# signoff run on every configuration; each ends SIGNOFF OPEN at best while rows are pending
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: build
+	tclsh tests/channel_post.test
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,150 @@
+* cmfb_loop: common-mode loop gain with the switches held in each phase
+
+* SUPPLY AND REFERENCES
+vsup vsupply 0 {vdd}
+rsup vsupply vdd 1
+vrp vrp_src 0 1.2
+rrp vrp_src vrefp 10
+vrn vrn_src 0 0.4
+rrn vrn_src vrefn 10
+
+xbias vdd 0 vrefp vrefn nbias ncas pbias pcas cmref vcm vcmi ota_bias
+
+* PHASE LEVELS
+.subckt levels p1 p1b p2 p2b vdd phase=2
+vp1 p1s 0 {phase==1 ? vdd : 0}
+vp1b p1bs 0 {phase==1 ? 0 : vdd}
+vp2 p2s 0 {phase==2 ? vdd : 0}
+vp2b p2bs 0 {phase==2 ? 0 : vdd}
+r1 p1s p1 100
+r2 p1bs p1b 100
+r3 p2s p2 100
+r4 p2bs p2b 100
+.ends
+
+* LOOP PROBE
+* Series voltage (vi) and shunt current (ii) injection at the cmc gates for the two-run
+* loop-gain extraction below; the sink gates load cmc, so a lone voltage probe would read high.
+.subckt probe a b
+vi a b dc 0 ac 0
+ii 0 b dc 0 ac 0
+.ends
+
+* INTEGRATING PHASE NETWORK (p2)
+xlev2 q1 q1b q2 q2b vdd levels phase=2
+xota2 vdd 0 gp2 gn2 outp2 outn2 cmcx2 nbias ncas pbias pcas ota
+xcm2 vdd 0 outp2 outn2 cmc2 vcm cmref q1 q1b q2 q2b cmfb
+xprc2 cmc2 cmcx2 probe
+rgp2 sump2 gp2 0
+rgn2 sumn2 gn2 0
+.subckt side2 sum out vref vcm
+xcin1 sum vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcin2 sum vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcr1 sum vref sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcr2 sum vref sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcs sum split sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcu split vref sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcsh1 split vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcsh2 split vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+cx split 0 10f
+ldx split vcm 1G
+xci1 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci2 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci3 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci4 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci5 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci6 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+* switch junctions and wiring on the summing node, estimate
+cpar sum 0 40f
+.ends
+xsp2 sump2 outn2 vrefp vcm side2
+xsn2 sumn2 outp2 vrefn vcm side2
+
+* SAMPLING PHASE NETWORK (p1)
+xlev1 r1 r1b r2 r2b vdd levels phase=1
+xota1 vdd1 0 gp1 gn1 outp1 outn1 cmcx1 nbias ncas pbias pcas ota
+vmeas1 vdd vdd1 0
+xcm1 vdd 0 outp1 outn1 cmc1 vcm cmref r1 r1b r2 r2b cmfb
+xprc1 cmc1 cmcx1 probe
+rgp1 sump1 gp1 0
+rgn1 sumn1 gn1 0
+.subckt side1 sum out
+xci1 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci2 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci3 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci4 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci5 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci6 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+* switch junctions and wiring on the summing node, estimate
+cpar sum 0 40f
+.ends
+xsp1 sump1 outn1 side1
+xsn1 sumn1 outp1 side1
+
+* OUTPUT LOADS
+* comparator input and output wiring, estimate
+cop2 outp2 0 25f
+con2 outn2 0 25f
+cop1 outp1 0 25f
+con1 outn1 0 25f
+
+* DC BIAS OF FLOATING NODES
+* The summing nodes and cmc carry only capacitors, so each gets a 1 Tohm path to its
+* switched-capacitor steady state (VCMI, and cmref plus the output common-mode error).
+* With at least 0.2 pF on every node the corner lies below 1 Hz.
+ldp2 sump2 vcmi 1G
+ldn2 sumn2 vcmi 1G
+ldp1 sump1 vcmi 1G
+ldn1 sumn1 vcmi 1G
+ecm2 cmd2 0 vol='(v(outp2)+v(outn2))/2+v(cmref)-v(vcm)'
+lcm2 cmd2 cmc2 1G
+ecm1 cmd1 0 vol='(v(outp1)+v(outn1))/2+v(cmref)-v(vcm)'
+lcm1 cmd1 cmc1 1G
+
+.control
+set num_threads=1
+op
+let vocm2 = (v(outp2)+v(outn2))/2
+let vocm1 = (v(outp1)+v(outn1))/2
+echo "vocm_p2 = $&vocm2"
+echo "vocm_p1 = $&vocm1"
+
+* run 1: voltage injection
+alter @v.xprc2.vi[acmag] = 1
+alter @v.xprc1.vi[acmag] = 1
+ac dec 20 1m 10g
+* run 2: current injection
+alter @v.xprc2.vi[acmag] = 0
+alter @v.xprc1.vi[acmag] = 0
+alter @i.xprc2.ii[acmag] = 1
+alter @i.xprc1.ii[acmag] = 1
+ac dec 20 1m 10g
+
+let yb2 = ac1.i(v.xprc2.vi)/ac1.v(cmcx2)
+let k2 = -ac1.v(cmc2)/ac1.v(cmcx2)
+let za2 = v(cmc2)*(1+k2)
+let loop2 = (k2-za2*yb2)/(1+za2*yb2)
+let yb1 = ac1.i(v.xprc1.vi)/ac1.v(cmcx1)
+let k1 = -ac1.v(cmc1)/ac1.v(cmcx1)
+let za1 = v(cmc1)*(1+k1)
+let loop1 = (k1-za1*yb1)/(1+za1*yb1)
+let loop2db = db(loop2)
+let loop2ph = 180/pi*cph(loop2)
+let loop1db = db(loop1)
+let loop1ph = 180/pi*cph(loop1)
+meas ac fc2 when loop2db=0 fall=last
+meas ac ph2 find loop2ph at=fc2
+meas ac fc1 when loop1db=0 fall=last
+meas ac ph1 find loop1ph at=fc1
+let pm_p2_deg = 180+ph2
+let pm_p1_deg = 180+ph1
+let pm_deg = min(pm_p1_deg, pm_p2_deg)
+let cross_p2_mhz = fc2/1e6
+let cross_p1_mhz = fc1/1e6
+echo "pm_p1_deg = $&pm_p1_deg"
+echo "pm_p2_deg = $&pm_p2_deg"
+echo "pm_deg = $&pm_deg"
+echo "crossover_p1_mhz = $&cross_p1_mhz"
+echo "crossover_p2_mhz = $&cross_p2_mhz"
+.endc
+.end

@@ -1,0 +1,93 @@
+* cicstep short conversions (N = 64, M = 16) of 0, +0.6 and -0.6 V with the sequencer
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/cicstep.spice
+.include spice/sequencer.spice
+.include benches/fixture.spice
+.include benches/channel.spice
+
+* INPUT
+* 0 V, then +0.6 V from 86.1 us, then -0.6 V from 170.1 us, each between conversions
+vinp_source vinp_source 0 pwl(0 0.8 86.1u 0.8 86.101u 1.1 170.1u 1.1 170.101u 0.5)
+rinp vinp_source vinp 200
+vinn_source vinn_source 0 pwl(0 0.8 86.1u 0.8 86.101u 0.5 170.1u 0.5 170.101u 1.1)
+rinn vinn_source vinn 200
+
+* SEQUENCER PINS
+* start is seen at the rising edges of 3, 87 and 171 us, and each conversion is done 82 cycles later
+vstart start_source 0 pwl(0 0 2.3u 0 2.301u {vdd} 3.3u {vdd} 3.301u 0
++ 86.3u 0 86.301u {vdd} 87.3u {vdd} 87.301u 0 170.3u 0 170.301u {vdd} 171.3u {vdd} 171.301u 0)
+rstart start_source start 1k
+vshort short_source 0 {vdd}
+rshort short_source short 1k
+rtm tm 0 1k
+
+.option klu
+.control
+save v(vdd) v(done) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11)
+save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5)
+save v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
+tran 10n 254.2u
+echo "clock_cycles = 254"
+rusage trantime
+
+* COUNTS
+* read 1.5 us after each conversion's last falling edge, while done is high
+let half = vecmax(v(vdd)) / 2
+let complete = 1
+let reading = 0
+while reading < 3
+  let at = 85.9e-6 + reading * 84e-6
+  let upper = 0
+  let lower = 0
+  let bit = 0
+  while bit < 12
+    meas tran count_bit find v(u$&bit) at=$&at
+    let upper = upper + 2^bit * (count_bit gt half)
+    let bit = bit + 1
+  end
+  meas tran count_bit find v(u11) at=$&at
+  let upper = upper - 4096 * (count_bit gt half)
+  let bit = 0
+  while bit < 6
+    meas tran count_bit find v(l$&bit) at=$&at
+    let lower = lower + 2^bit * (count_bit gt half)
+    let bit = bit + 1
+  end
+  meas tran count_bit find v(l5) at=$&at
+  let lower = lower - 64 * (count_bit gt half)
+  meas tran done_level find v(done) at=$&at
+  if done_level lt half
+    echo "conversion $&reading was not done at its reading"
+    let complete = 0
+  end
+  echo "upper_$&reading = $&upper"
+  echo "lower_$&reading = $&lower"
+
+  * Vin = (Qupper + K Qlower) Vr1 / N at the nominal K = 0.125
+  let estimate_$&reading = (upper + 0.125 * lower) * 0.8 / 64
+  let reading = reading + 1
+end
+
+* ERROR AFTER THE ZERO-INPUT CONVERSION
+let zero_mv = 1000 * estimate_0
+let positive_mv = 1000 * (estimate_1 - estimate_0)
+let negative_mv = 1000 * (estimate_2 - estimate_0)
+let error_positive = abs(positive_mv - 600)
+let error_negative = abs(negative_mv + 600)
+let error_mv = error_positive
+if error_negative > error_mv
+  let error_mv = error_negative
+end
+echo "zero_mv = $&zero_mv"
+echo "positive_mv = $&positive_mv"
+echo "negative_mv = $&negative_mv"
+if complete
+  echo "error_mv = $&error_mv"
+end
+
+* LEVEL AND DECISION EDGES
+set wr_singlescale
+set wr_vecnames
+wrdata edges.txt v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
+.endc
+.end

@@ -1,0 +1,45 @@
+* cicstep input offset: zero-input drift of the integrator over 8 cycles
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/cicstep.spice
+.include benches/fixture.spice
+
+xdut vdd 0 vinp vinn vrefp vrefn clk inen dac1en dac2en dac2fix dac2pol rst dout cicstep
+
+* INPUT
+* zero differential input at the common mode of 0.8 V, through the source's 200 ohm
+vinp_source vinp_source 0 0.8
+rinp vinp_source vinp 200
+vinn_source vinn_source 0 0.8
+rinn vinn_source vinn 200
+
+* CLOCK
+vclk clk_source 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
+rclk clk_source clk 100
+
+* LEVELS
+* reset in the cycle from 3 us, then the input bank alone at zero input, as in step 1
+vrst rst_source 0 pwl(0 0 3.005u 0 3.006u {vdd} 4.005u {vdd} 4.006u 0)
+rrst rst_source rst 1k
+vinen inen_source 0 pwl(0 0 4.005u 0 4.006u {vdd})
+rinen inen_source inen 1k
+rdac1en dac1en 0 1k
+rdac2en dac2en 0 1k
+rdac2fix dac2fix 0 1k
+rdac2pol dac2pol 0 1k
+xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
+
+.option klu
+.control
+save v(xdut.outp) v(xdut.outn)
+tran 10n 14.45u 4u
+let y = v(xdut.outn) - v(xdut.outp)
+
+* every p2 moves each summing-node capacitor's charge by C times the offset; the
+* conversion sees this in all N + 1 + M cycles, so the drift is scaled by 273/256
+meas tran y_first find y at=5.45u
+meas tran y_last find y at=13.45u
+let drift_per_cycle = (y_last - y_first) / 8
+let offset_mv = 1000 * 3 * drift_per_cycle * 273 / 256
+echo "offset_mv = $&offset_mv"
+.endc
+.end

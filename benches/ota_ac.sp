@@ -1,0 +1,195 @@
+* ota_ac: OTA open-loop gain and differential loop gain in the integrating and sampling networks
+
+* SUPPLY AND REFERENCES
+vsup vsupply 0 {vdd}
+rsup vsupply vdd 1
+vrp vrp_src 0 1.2
+rrp vrp_src vrefp 10
+vrn vrn_src 0 0.4
+rrn vrn_src vrefn 10
+
+xbias vdd 0 vrefp vrefn nbias ncas pbias pcas cmref vcm vcmi ota_bias
+
+* PHASE LEVELS
+.subckt levels p1 p1b p2 p2b vdd phase=2
+vp1 p1s 0 {phase==1 ? vdd : 0}
+vp1b p1bs 0 {phase==1 ? 0 : vdd}
+vp2 p2s 0 {phase==2 ? vdd : 0}
+vp2b p2bs 0 {phase==2 ? 0 : vdd}
+r1 p1s p1 100
+r2 p1bs p1b 100
+r3 p2s p2 100
+r4 p2bs p2b 100
+.ends
+
+* LOOP PROBE
+* Series voltage (vi) and shunt current (ii) injection at the OTA gates, differential, for the
+* two-run loop-gain extraction below; the gates load the summing node, so a lone voltage probe
+* would read high.
+.subckt probe a b
+vi a b dc 0 ac 0
+ii 0 b dc 0 ac 0
+.ends
+
+* INTEGRATING PHASE NETWORK (p2)
+xlev2 q1 q1b q2 q2b vdd levels phase=2
+xota2 vdd 0 gp2 gn2 outp2 outn2 cmcx2 nbias ncas pbias pcas ota
+xcm2 vdd 0 outp2 outn2 cmc2 vcm cmref q1 q1b q2 q2b cmfb
+vcmc2 cmc2 cmcx2 0
+xprp2 sump2 gp2 probe
+xprn2 sumn2 gn2 probe
+.subckt side2 sum out vref vcm
+xcin1 sum vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcin2 sum vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcr1 sum vref sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcr2 sum vref sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcs sum split sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcu split vref sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcsh1 split vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcsh2 split vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+cx split 0 10f
+ldx split vcm 1G
+xci1 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci2 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci3 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci4 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci5 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci6 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+* switch junctions and wiring on the summing node, estimate
+cpar sum 0 40f
+.ends
+xsp2 sump2 outn2 vrefp vcm side2
+xsn2 sumn2 outp2 vrefn vcm side2
+
+* SAMPLING PHASE NETWORK (p1)
+xlev1 r1 r1b r2 r2b vdd levels phase=1
+xota1 vdd1 0 gp1 gn1 outp1 outn1 cmcx1 nbias ncas pbias pcas ota
+vmeas1 vdd vdd1 0
+xcm1 vdd 0 outp1 outn1 cmc1 vcm cmref r1 r1b r2 r2b cmfb
+vcmc1 cmc1 cmcx1 0
+xprp1 sump1 gp1 probe
+xprn1 sumn1 gn1 probe
+.subckt side1 sum out
+xci1 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci2 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci3 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci4 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci5 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xci6 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+* switch junctions and wiring on the summing node, estimate
+cpar sum 0 40f
+.ends
+xsp1 sump1 outn1 side1
+xsn1 sumn1 outp1 side1
+
+* OUTPUT LOADS
+* comparator input and output wiring, estimate
+cop2 outp2 0 25f
+con2 outn2 0 25f
+cop1 outp1 0 25f
+con1 outn1 0 25f
+
+* DC BIAS OF FLOATING NODES
+* The summing nodes and cmc carry only capacitors, so each gets a 1 Tohm path to its
+* switched-capacitor steady state (VCMI, and cmref plus the output common-mode error).
+* With at least 0.2 pF on every node the corner lies below 1 Hz.
+ldp2 sump2 vcmi 1G
+ldn2 sumn2 vcmi 1G
+ldp1 sump1 vcmi 1G
+ldn1 sumn1 vcmi 1G
+ecm2 cmd2 0 vol='(v(outp2)+v(outn2))/2+v(cmref)-v(vcm)'
+lcm2 cmd2 cmc2 1G
+ecm1 cmd1 0 vol='(v(outp1)+v(outn1))/2+v(cmref)-v(vcm)'
+lcm1 cmd1 cmc1 1G
+
+.control
+set num_threads=1
+op
+let idd = (-i(vsup)-i(vmeas1))*1e6
+let vocm2 = (v(outp2)+v(outn2))/2
+let vfold = v(xota2.foldp)
+let vtail = v(xota2.tail)
+let vload = v(xota2.loadp)
+let vcmc = v(cmc2)
+echo "idd_ua = $&idd"
+echo "vocm = $&vocm2"
+echo "vfold = $&vfold"
+echo "vtail = $&vtail"
+echo "vload = $&vload"
+echo "vcmc = $&vcmc"
+let v_pb = v(pbias)
+let v_nb = v(nbias)
+let v_nc = v(ncas)
+let v_pc = v(pcas)
+echo "pbias = $&v_pb"
+echo "nbias = $&v_nb"
+echo "ncas = $&v_nc"
+echo "pcas = $&v_pc"
+
+* run 1: differential voltage injection
+alter @v.xprp2.vi[acmag] = 0.5
+alter @v.xprn2.vi[acmag] = 0.5
+alter @v.xprn2.vi[acphase] = 180
+alter @v.xprp1.vi[acmag] = 0.5
+alter @v.xprn1.vi[acmag] = 0.5
+alter @v.xprn1.vi[acphase] = 180
+ac dec 20 1m 10g
+* run 2: differential current injection
+alter @v.xprp2.vi[acmag] = 0
+alter @v.xprn2.vi[acmag] = 0
+alter @v.xprp1.vi[acmag] = 0
+alter @v.xprn1.vi[acmag] = 0
+alter @i.xprp2.ii[acmag] = 1
+alter @i.xprn2.ii[acmag] = 1
+alter @i.xprn2.ii[acphase] = 180
+alter @i.xprp1.ii[acmag] = 1
+alter @i.xprn1.ii[acmag] = 1
+alter @i.xprn1.ii[acphase] = 180
+ac dec 20 1m 10g
+
+* loop gain from the two runs, half circuit
+let vb1 = (ac1.v(gp2)-ac1.v(gn2))/2
+let va1 = (ac1.v(sump2)-ac1.v(sumn2))/2
+let ib1 = (ac1.i(v.xprp2.vi)-ac1.i(v.xprn2.vi))/2
+let yb = ib1/vb1
+let k = -va1/vb1
+let za = (v(sump2)-v(sumn2))/2*(1+k)
+let loop2 = (k-za*yb)/(1+za*yb)
+let vb1s = (ac1.v(gp1)-ac1.v(gn1))/2
+let va1s = (ac1.v(sump1)-ac1.v(sumn1))/2
+let ib1s = (ac1.i(v.xprp1.vi)-ac1.i(v.xprn1.vi))/2
+let ybs = ib1s/vb1s
+let ks = -va1s/vb1s
+let zas = (v(sump1)-v(sumn1))/2*(1+ks)
+let loop1 = (ks-zas*ybs)/(1+zas*ybs)
+let aota = (ac1.v(outp2)-ac1.v(outn2))/(2*vb1)
+
+let loop2db = db(loop2)
+let loop2ph = 180/pi*cph(loop2)
+let loop1db = db(loop1)
+let loop1ph = 180/pi*cph(loop1)
+let aotadb = db(aota)
+let aotamag = mag(aota)
+let gain_db = aotadb[0]
+echo "gain_db = $&gain_db"
+meas ac fc2 when loop2db=0 fall=1
+meas ac ph2 find loop2ph at=fc2
+meas ac fc1 when loop1db=0 fall=1
+meas ac ph1 find loop1ph at=fc1
+* unity-gain frequency as the gain-bandwidth product, |A| at 1 MHz times 1 MHz, because
+* the feedback network feeds the output past the OTA well above the crossover
+meas ac amag find aotamag at=1e6
+let pm_deg = 180+ph2
+let pm_sample_deg = 180+ph1
+let ugf_mhz = amag
+let crossover_mhz = fc2/1e6
+let crossover_sample_mhz = fc1/1e6
+let tau_ns = 1e9/(2*pi*fc2)
+echo "pm_deg = $&pm_deg"
+echo "pm_sample_deg = $&pm_sample_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "crossover_mhz = $&crossover_mhz"
+echo "crossover_sample_mhz = $&crossover_sample_mhz"
+echo "tau_ns = $&tau_ns"
+.endc
+.end

@@ -1,0 +1,55 @@
+* cicstep integrator settling: one full Vr1 step of DAC1, p2 held 2 us
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/cicstep.spice
+.include benches/fixture.spice
+.option reltol=1e-5
+
+xdut vdd 0 vinp vinn vrefp vrefn clk inen dac1en dac2en dac2fix dac2pol rst dout cicstep
+
+* INPUT
+* zero differential input at the common mode of 0.8 V, through the source's 200 ohm
+vinp_source vinp_source 0 0.8
+rinp vinp_source vinp 200
+vinn_source vinn_source 0 0.8
+rinn vinn_source vinn 200
+
+* CLOCK
+* rising edges every 1 us from 1 us; the clock stays low from 5.5 us to 7.5 us
+vclk clk_source 0 pwl(0 0 1u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0 2u 0 2.001u {vdd} 2.5u {vdd} 2.501u 0
++ 3u 0 3.001u {vdd} 3.5u {vdd} 3.501u 0 4u 0 4.001u {vdd} 4.5u {vdd} 4.501u 0
++ 5u 0 5.001u {vdd} 5.5u {vdd} 5.501u 0 7.5u 0 7.501u {vdd} 8u {vdd} 8.001u 0)
+rclk clk_source clk 100
+
+* LEVELS
+* reset in the cycle from 4 us, DAC1 alone in the cycle from 5 us
+vrst rst_source 0 pwl(0 0 4.005u 0 4.006u {vdd} 5.005u {vdd} 5.006u 0)
+rrst rst_source rst 1k
+vdac1en dac1en_source 0 pwl(0 0 5.005u 0 5.006u {vdd})
+rdac1en dac1en_source dac1en 1k
+rinen inen 0 1k
+rdac2en dac2en 0 1k
+rdac2fix dac2fix 0 1k
+rdac2pol dac2pol 0 1k
+xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
+
+.option klu
+.control
+save v(clk) v(xdut.outp) v(xdut.outn)
+tran 2n 7.45u 4.9u
+meas tran t_fall when v(clk)=0.9 fall=last
+let y = v(xdut.outn) - v(xdut.outp)
+meas tran y_start find y at=5.49u
+let t_check = t_fall + 400n
+meas tran y_final find y at=7.45u
+meas tran y_high max y from=$&t_check to=7.45u
+meas tran y_low min y from=$&t_check to=7.45u
+let error = abs(y_high - y_final)
+if abs(y_low - y_final) > error
+  let error = abs(y_low - y_final)
+end
+let error_pct = 100 * error / abs(y_final - y_start)
+let step_mv = 1000 * (y_final - y_start)
+echo "step_mv = $&step_mv"
+echo "error_pct = $&error_pct"
+.endc
+.end

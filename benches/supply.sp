@@ -1,0 +1,39 @@
+* cicstep supply current over 20 cycles of step 1
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/cicstep.spice
+.include benches/fixture.spice
+
+xdut vdd 0 vinp vinn vrefp vrefn clk inen dac1en dac2en dac2fix dac2pol rst dout cicstep
+
+* INPUT
+* +0.3 V differential at the common mode of 0.8 V, through the source's 200 ohm
+vinp_source vinp_source 0 0.95
+rinp vinp_source vinp 200
+vinn_source vinn_source 0 0.65
+rinn vinn_source vinn 200
+
+* CLOCK
+vclk clk_source 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
+rclk clk_source clk 100
+
+* LEVELS
+* the comparator closes the loop, so these cycles are step 1 of a conversion
+vrst rst_source 0 pwl(0 0 3.005u 0 3.006u {vdd} 4.005u {vdd} 4.006u 0)
+rrst rst_source rst 1k
+vstep1 step1_source 0 pwl(0 0 4.005u 0 4.006u {vdd})
+rinen step1_source inen 1k
+rdac1en step1_source dac1en 1k
+rdac2en dac2en 0 1k
+rdac2fix dac2fix 0 1k
+rdac2pol dac2pol 0 1k
+xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
+
+.option klu
+.control
+save i(vsupply)
+tran 10n 25u 4u
+meas tran i_average avg i(vsupply) from=5u to=25u
+let idd_ma = -1000 * i_average
+echo "idd_ma = $&idd_ma"
+.endc
+.end

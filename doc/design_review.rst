@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification, the plan and the locked limits and tried to break it with worked cases.
+A second reading of the plan added case S1. Each finding below changed the plan or
+was found to be no fault. The last column names the run that now covers it, or says
+that the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sequencer's levels change on the rising clock edge, which also ends p2. A
+       bottom plate that moved while its top plate still sat on the summing node left
+       part of that step in Ci, enough to move a short conversion at +0.6 V by 5.7 mV
+       and a full conversion at +0.45 V by about 3 mV.
+     - blocks conv_short, conv_full and model agreement
+     - phasegen holds every level in a latch that is transparent only while p1 is
+       high, and the comparator is clocked by p1, so no level or decision reaches a
+       switch gate before p2d has fallen.
+     - conv_short and conv_full print edge_margin_ns, the smallest time from p2d
+       falling to a level or decision edge inside phasegen.
+   * - R2
+     - The model agreement row had no defined quantum. Qupper is odd and Qlower even,
+       so the combined result moves in steps of 2·K·Vr1/N, and one count of Qlower
+       turned a one-step difference into two.
+     - risks agree_conv
+     - One lower-step quantum is 2·K·Vr1/N (3.125 mV at N = 64).
+     - Not built yet: the agree bench comes with the model and stays in
+       signoff/pending.
+   * - R3
+     - The sampling-phase network (feedback factor about 0.9) and the reset network
+       had no stability evidence, and a folding pole placed for p2 left 20 to 30
+       degrees in p1. Resetting across Ci also pulled the summing nodes to 0.8 V and
+       starved the tail at ss_cold.
+     - stability evidence, ss_cold headroom
+     - Reset ties the summing nodes to VCMI and shorts the outputs, so no differential
+       loop closes and Ci keeps its common-mode charge. The folding pole is placed for
+       the p1 crossover.
+     - ota_ac prints pm_sample_deg at every corner (locked row ota_pm_sample), and
+       cmfb_loop takes the worse phase.
+   * - R4
+     - The settling budget filled 400 ns exactly, assumed a feedback factor of 0.5 and
+       left out the non-overlap gap and the p2d lag. A design on that budget took 422
+       to 431 ns at ss_hot.
+     - blocks settle at ss_hot
+     - A closed-loop time constant of 30 ns at both slow corners, timed from the
+       falling clock edge, with reltol = 1e-5 in the settle deck.
+     - settle at every corner, and ota_ac prints ugf_mhz.
+   * - R5
+     - At 3σ = 8.3 mV the 30-sample estimate's own spread (about 13% on sigma) could
+       fail the offset row for good, and the handover and step-2 cycles add 273/256
+       more offset charge than an 8-cycle drift shows.
+     - risks offset
+     - OTA offset sigma of 0.85 mV, and the offset deck scales the drift by 273/256.
+     - offset, 30 samples at tt.
+   * - R6
+     - The CPU table left out the planted faults and the drawn integrator, which took
+       a CI run past its 30-minute aim.
+     - risks the CI time aim
+     - The faults are aimed at short benches, agreement runs ±0.6 V only, and the
+       first channel deck measures the CPU time per clock cycle.
+     - conv_short prints cpu_s_per_cycle; the README records it.
+   * - R7
+     - The offset row was read as running at every corner.
+     - none
+     - The lock names corners = ["tt"] for it.
+     - offset
+   * - R8
+     - The INL row needs the slowest corner's offset, but the offset bench runs at tt.
+     - minor
+     - The INL bench takes the corner's systematic offset from its own block run and
+       adds the specification's 10 mV mismatch allowance.
+     - Not built yet: the inl bench comes with the model and stays in
+       signoff/pending.
+   * - S1
+     - No row checks the drawn array's Cin/Cr1 ratio. One femtofarad more routing
+       across Cr1 than across Cin makes the DAC1 charge 1% high, so a conversion at
+       0.6 V reads about 6 mV low, while DRC and LVS pass and every schematic bench
+       still sees an exact ratio. The settle deck compares a step with its own final
+       value and cannot see it.
+     - would let a layout gain error ship
+     - The extracted integrator's row is the Cin/Cr1 charge-ratio error, from one input
+       and one DAC1 transfer with the schematic OTA at every corner, held within the
+       conv_short error budget, and its bench prints the extracted K.
+     - Not built yet: the integrator layout and its analog configuration stay in
+       signoff/pending with this row in their description.
+
+Checked and found sound
+-----------------------
+
+- After step 1 the state lies in [Vin - Vr1, Vin + Vr1) and the output within
+  ±0.25 V a side. After the handover cycle the residue lies in [-Vr1, Vr1), so step 2
+  converges whenever K is above 1/16 (10 of 16 cycles with K 20% low).
+- Parities, the result bound of ±K·Vr1/N, and the widths of upper, lower and result.
+- The test mode cancels the offset charge, and its count lies within -2.25 to +1.75
+  of L·K.
+- An integrator leak of 4.0e-4 at 66 dB gives about 0.16 mV of INL.
+- Noise averaged over a conversion is about 45 µV rms against 225 µV of
+  quantization noise. This is an estimate from .noise, because ngspice has no
+  periodic noise analysis.
+- LVT transmission gates conduct at 0.8 V at ss_cold with body effect, the comparator
+  regenerates in time, and the supply current budget is 0.19 mA.

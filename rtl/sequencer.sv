@@ -1,0 +1,134 @@
+// Conversion and test-mode sequencer of the cicstep channel, with its two decision counters.
+module sequencer (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,
+  input  logic               tm,
+  input  logic               short,
+  input  logic               d,
+  output logic               busy,
+  output logic               done,
+  output logic               inen,
+  output logic               dac1en,
+  output logic               dac2en,
+  output logic               dac2fix,
+  output logic               dac2pol,
+  output logic               rst,
+  output logic signed [11:0] upper,
+  output logic signed [5:0]  lower
+);
+
+  typedef enum logic [2:0] {
+    IDLE, RESET, STEP1, HANDOVER, STEP2, TM_PLUS, TM_RESET, TM_MINUS
+  } state_t;
+
+  localparam logic [9:0] STEP2_LAST = 10'd15;  // M = 16
+
+  state_t     state, state_next;
+  logic [9:0] remaining, remaining_next;       // cycles left in the state, less one
+  logic       test_mode, short_mode;
+  logic [9:0] step1_last, half_last;
+
+  assign step1_last = short_mode ? 10'd63 : 10'd255;   // N = 64 or 256
+  assign half_last  = short_mode ? 10'd63 : 10'd511;   // L/2 = 64 or 512
+
+  // NEXT STATE
+  always_comb begin
+    state_next     = state;
+    remaining_next = remaining - 10'd1;
+    case (state)
+      IDLE: begin
+        remaining_next = 10'd0;
+        if (start) state_next = RESET;
+      end
+      RESET:
+        if (test_mode) begin
+          state_next     = TM_PLUS;
+          remaining_next = half_last;
+        end else begin
+          state_next     = STEP1;
+          remaining_next = step1_last;
+        end
+      STEP1:
+        if (remaining == 10'd0) state_next = HANDOVER;
+      HANDOVER: begin
+        state_next     = STEP2;
+        remaining_next = STEP2_LAST;
+      end
+      STEP2:
+        if (remaining == 10'd0) state_next = IDLE;
+      TM_PLUS:
+        if (remaining == 10'd0) state_next = TM_RESET;
+      TM_RESET: begin
+        state_next     = TM_MINUS;
+        remaining_next = half_last;
+      end
+      TM_MINUS:
+        if (remaining == 10'd0) state_next = IDLE;
+      default:
+        state_next = IDLE;
+    endcase
+  end
+
+  // STATE AND LEVELS
+  // The levels are registered from the next state so that they leave the
+  // rising edge together and free of decode glitches.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= IDLE;
+      remaining  <= 10'd0;
+      test_mode  <= 1'b0;
+      short_mode <= 1'b0;
+      busy       <= 1'b0;
+      done       <= 1'b0;
+      inen       <= 1'b0;
+      dac1en     <= 1'b0;
+      dac2en     <= 1'b0;
+      dac2fix    <= 1'b0;
+      dac2pol    <= 1'b0;
+      rst        <= 1'b0;
+    end else begin
+      state     <= state_next;
+      remaining <= remaining_next;
+      if (state == IDLE && start) begin
+        test_mode  <= tm;
+        short_mode <= short;
+        done       <= 1'b0;
+      end else if (state != IDLE && state_next == IDLE) begin
+        done <= 1'b1;
+      end
+      busy    <= state_next != IDLE;
+      rst     <= state_next == RESET || state_next == TM_RESET;
+      inen    <= state_next == STEP1;
+      dac1en  <= state_next == STEP1 || state_next == HANDOVER
+                 || state_next == TM_PLUS || state_next == TM_MINUS;
+      dac2en  <= state_next == STEP2 || state_next == TM_PLUS || state_next == TM_MINUS;
+      dac2fix <= state_next == TM_PLUS || state_next == TM_MINUS;
+      dac2pol <= state_next == TM_MINUS;
+    end
+  end
+
+  // COUNTERS
+  // A decision is counted on the falling edge of the cycle whose p2 applies it.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      upper <= '0;
+      lower <= '0;
+    end else begin
+      case (state)
+        RESET: begin
+          upper <= '0;
+          lower <= '0;
+        end
+        STEP1, HANDOVER, TM_PLUS:
+          upper <= d ? upper + 12'sd1 : upper - 12'sd1;
+        TM_MINUS:
+          upper <= d ? upper - 12'sd1 : upper + 12'sd1;
+        STEP2:
+          lower <= d ? lower + 6'sd1 : lower - 6'sd1;
+        default: ;
+      endcase
+    end
+  end
+
+endmodule
