@@ -90,9 +90,10 @@ cop1 outp1 0 25f
 con1 outn1 0 25f
 
 * DC BIAS OF FLOATING NODES
-* The summing nodes and cmc carry only capacitors, so each gets a 1 Tohm path to its
-* switched-capacitor steady state (VCMI, and cmref plus the output common-mode error).
-* With at least 0.2 pF on every node the corner lies below 1 Hz.
+* The summing nodes and cmc carry only capacitors, so each reaches its switched-capacitor
+* steady state (VCMI, and cmref plus the output common-mode error) through a 1 GH inductor.
+* These paths act near DC alone: 1 GH against at least 0.2 pF resonates below 12 Hz,
+* so the level source behind cmc is no part of the loop that is measured.
 ldp2 sump2 vcmi 1G
 ldn2 sumn2 vcmi 1G
 ldp1 sump1 vcmi 1G

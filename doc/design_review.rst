@@ -25,8 +25,9 @@ that the part is not built yet.
      - phasegen holds every level in a latch that is transparent only while p1 is
        high, and the comparator is clocked by p1, so no level or decision reaches a
        switch gate before p2d has fallen.
-     - conv_short and conv_full print edge_margin_ns, the smallest time from p2d
-       falling to a level or decision edge inside phasegen.
+     - Every channel deck prints edge_margin_ns, the smallest time from p2d falling to
+       a latched level or decision edge: 4.2 to 6.8 ns in conv_short over the four
+       corners, with conv_short and conv_full exact at every corner run.
    * - R2
      - The model agreement row had no defined quantum. Qupper is odd and Qlower even,
        so the combined result moves in steps of 2·K·Vr1/N, and one count of Qlower
@@ -44,8 +45,8 @@ that the part is not built yet.
      - Reset ties the summing nodes to VCMI and shorts the outputs, so no differential
        loop closes and Ci keeps its common-mode charge. The folding pole is placed for
        the p1 crossover.
-     - ota_ac prints pm_sample_deg at every corner (locked row ota_pm_sample), and
-       cmfb_loop takes the worse phase.
+     - ota_ac prints pm_sample_deg at every corner (locked row ota_pm_sample, 68.5
+       degrees at worst), and cmfb_loop takes the worse phase (84.4 degrees at worst).
    * - R4
      - The settling budget filled 400 ns exactly, assumed a feedback factor of 0.5 and
        left out the non-overlap gap and the p2d lag. A design on that budget took 422
@@ -53,21 +54,24 @@ that the part is not built yet.
      - blocks settle at ss_hot
      - A closed-loop time constant of 30 ns at both slow corners, timed from the
        falling clock edge, with reltol = 1e-5 in the settle deck.
-     - settle at every corner, and ota_ac prints ugf_mhz.
+     - settle at every corner (0.022% at worst, ss_hot), and ota_ac prints ugf_mhz and
+       the p2 loop crossover (10.2 MHz at worst, a time constant of 16 ns).
    * - R5
      - At 3σ = 8.3 mV the 30-sample estimate's own spread (about 13% on sigma) could
        fail the offset row for good, and the handover and step-2 cycles add 273/256
        more offset charge than an 8-cycle drift shows.
      - risks offset
      - OTA offset sigma of 0.85 mV, and the offset deck scales the drift by 273/256.
-     - offset, 30 samples at tt.
+     - offset, 30 samples at tt: mean ± 3σ from -4.5 to 6.0 mV. The kit's LVT PMOS
+       matches worse than the plan assumed, so the input pair carries about 1.5 pF.
    * - R6
      - The CPU table left out the planted faults and the drawn integrator, which took
        a CI run past its 30-minute aim.
      - risks the CI time aim
      - The faults are aimed at short benches, agreement runs ±0.6 V only, and the
        first channel deck measures the CPU time per clock cycle.
-     - conv_short prints cpu_s_per_cycle; the README records it.
+     - Each channel deck prints cpu_s_per_cycle (3.4 s at tt on conv_short), and a
+       whole signoff run took 28 minutes on eight cores; the README records both.
    * - R7
      - The offset row was read as running at every corner.
      - none

@@ -1,25 +1,3 @@
-* COUNT READOUT
-* A deck that saves v(vdd) and the count nodes (u0 to u11, l0 to l5 at the top
-* level) prints the counts after its run with these lines in .control:
-*   let last = length(time) - 1
-*   let half = v(vdd)[last] / 2
-*   let upper = 0
-*   let lower = 0
-*   let bit = 0
-*   while bit < 12
-*     let upper = upper + 2^bit * (v(u$&bit)[last] gt half)
-*     let bit = bit + 1
-*   end
-*   let upper = upper - 4096 * (v(u11)[last] gt half)
-*   let bit = 0
-*   while bit < 6
-*     let lower = lower + 2^bit * (v(l$&bit)[last] gt half)
-*     let bit = bit + 1
-*   end
-*   let lower = lower - 64 * (v(l5)[last] gt half)
-*   echo "upper = $&upper"
-*   echo "lower = $&lower"
-
 .subckt sequencer_io vdd vss clk rst_n start tm short d
 + inen dac1en dac2en dac2fix dac2pol rst busy done
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 l0 l1 l2 l3 l4 l5

@@ -13,28 +13,70 @@ DAC2 charge against DAC1 in two halves of opposite polarity, so the OTA offset c
 the count is L·K.
 
 ```
-              vrefp vrefn                         clk
-                 |    |                            |
-   vinp  +-------v----v-------+   +-----+      +---v------+   levels   +-----------+
-  ------>| integrator         |-->| ota |--+-->| compar-  |  <-------- | sequencer |
-   vinn  | Cin Cr1 DAC2 Ci    |<--|     |  |   | ator     |            | (RTL in   |
-  ------>| LVT switches       |   +-----+  |   +----+-----+  d ------> | d_cosim)  |
-         +---------^----------+     ^      |        | d                +-----------+
-                   | switch         | cmc  |        v                  upper, lower
-         +---------+----------+   +-+----+ |   +----------+
-         | phasegen: phases,  |<--| cmfb |<+   | ota_bias |  nbias ncas pbias pcas
-         | level latches      |   +------+     | vcm vcmi |  cmref
-         +--------------------+                +----------+
+                vrefp vrefn            cmc         cclk
+                    |  |           +----------+      |
+ vinp --+     +-----v--v-----+     |   cmfb   |      |
+        +---->|  integrator  |     +--^----+--+      |
+ vinn --+     | Cin Cr1 DAC2 | sum    |    |    +----v-------+  d   +-------------+
+              | Ci, LVT TGs  |--->[ ota ]--+------>| comparator |--+-->|  sequencer  |--> upper
+              +------^-------+<--- outp, outn      +------------+  |   | RTL in      |--> lower
+                     | switch controls                            |   | d_cosim     |--> busy, done
+              +------+-------+<-----------------------------------+   +------+------+
+   clk ------>|   phasegen   |<------------ levels, sky130_fd_sc_hd buffers ---+
+              +--------------+
+
+   ota_bias: beta multiplier (nbias ncas pbias pcas cmref), VCM and VCMI taps across the references
 ```
 
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and the
-estimated wire loads of each schematic, kit device models), run with `signoff sim
-signoff/cicstep.toml BENCH --corner C` on 2026-12-20. Nothing is drawn yet, so no figure
-comes from an extracted layout, and the real-number model is not built yet.
+estimated wire loads of each schematic, kit device models) in one whole run of
+`signoff run signoff/cicstep.toml` on 2026-12-20, which ended with every failure on the
+pending list. Nothing is drawn yet, so no figure comes from an extracted layout, and the
+real-number model is not built yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). A blank corner was not run,
+because its row is stated at typical.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| OTA DC gain | ≥ 66 dB | 75.3 | 74.6 | 73.3 | 74.7 | ota_ac |
+| OTA phase margin, p2 network | ≥ 60° | 75.8 | 77.1 | 76.9 | 74.8 | ota_ac |
+| OTA phase margin, p1 network | ≥ 45° | 70.5 | 68.5 | 70.8 | 69.8 | ota_ac |
+| OTA unity-gain frequency with its p2 load (MHz) | | 113 | 90 | 86 | 152 | ota_ac |
+| p2 loop crossover (MHz) | | 12.4 | 12.6 | 10.2 | 15.3 | ota_ac |
+| Common-mode loop phase margin, worse phase | ≥ 45° | 85.1 | 85.7 | 87.7 | 84.4 | cmfb_loop |
+| Bias start-up after a 100 µs supply ramp | ≤ 20 µs | 0 | 0 | 0 | 4.5 | startup |
+| Vr1 step error from 400 ns after the falling clock edge | ≤ 0.05 % | 0.0002 | 0.0002 | 0.022 | 0.0002 | settle |
+| Short conversion error at ±0.6 V, zero input subtracted | ≤ 5 mV | 0 | 0 | 0 | 0 | conv_short |
+| Full conversion error at +0.45 V | ≤ 2 mV | 0 | | | | conv_full |
+| Untrimmed input offset, mean ± 3σ of 30 samples | ±10 mV | -4.5 to 6.0 | | | | offset |
+| Supply current, VDD, step 1 at +0.3 V | ≤ 0.4 mA | 0.096 | | | | supply |
+| Result shift for a 100 mV VDD step (stretch) | ≤ 2 mV | 0 | 0 | 0 | 0 | supply_step |
+| Test-mode count (L = 128) against L·K from the capacitors | ≤ 2 counts | 0.47 | | | | testmode |
+| Non-overlap gap | ≥ 3 ns | 5.6 | 8.5 | 9.8 | 4.1 | phasegen |
+| Wrong comparator decisions at ±1 mV | 0 | 0 | 0 | 0 | 0 | comparator |
+| Smallest time from p2d falling to a level or decision edge (ns) | | 4.3 | 6.6 | 6.8 | 4.2 | conv_short |
+| INL, model agreement, logic bench and flow rows | | not built yet | | | | signoff/pending |
+
+The conversion inputs of the specification fall on code centres. The combined result moves
+in steps of 2·K·Vr1/N (3.125 mV short, 0.78 mV full), and 0.6 V is exactly 192 such steps
+at N = 64 and 0.45 V exactly 576 at N = 256. An error of 0 therefore means that the channel
+returned the exact code at every corner. The counts were Qupper = 49 and Qlower = -8
+at +0.6 V, 1 and -8 (or -1 and 8) at zero input, and 145 and -8 at +0.45 V in the full
+conversion. The conversions use the nominal K = 0.125 in the result.
+
+K measured from the integrator netlist's own capacitors, junctions and wire-load estimates
+(a DAC1 and a DAC2 charge transfer into a held summing node, testmode bench) is 0.1213,
+2.9% under nominal because of the split-node parasitic. The test mode counted 16 against
+L·K = 15.53.
+
+The channel draws 96 µA from VDD, of which the OTA, its bias and the CMFB take 93 µA. The
+reference tap string runs from the references and is not counted in that figure.
+
+The CPU time of the channel is 3.4 s per clock cycle on the conv_short deck at tt (3.8 s at
+ss_cold, 5.2 s at ff_cold), measured with eight runs sharing eight cores. A whole
+`signoff run` took 28 minutes of wall time and 161 CPU minutes on that machine.
 
 ## Use
 
