@@ -26,7 +26,7 @@ that the part is not built yet.
        high, and the comparator is clocked by p1, so no level or decision reaches a
        switch gate before p2d has fallen.
      - Every channel deck prints edge_margin_ns, the smallest time from p2d falling to
-       a latched level or decision edge: 4.2 to 6.8 ns in conv_short over the four
+       a latched level or decision edge: 4.1 to 6.8 ns over the channel decks and
        corners, with conv_short and conv_full exact at every corner run.
    * - R2
      - The model agreement row had no defined quantum. Qupper is odd and Qlower even,
@@ -70,8 +70,9 @@ that the part is not built yet.
      - risks the CI time aim
      - The faults are aimed at short benches, agreement runs ±0.6 V only, and the
        first channel deck measures the CPU time per clock cycle.
-     - Each channel deck prints cpu_s_per_cycle (3.4 s at tt on conv_short), and a
-       whole signoff run took 28 minutes on eight cores; the README records both.
+     - Each channel deck prints cpu_s_per_cycle (3.4 to 4.5 s at tt on conv_short,
+       depending on the load), and a whole signoff run took 28 to 35 minutes on eight
+       cores, over the 30-minute aim. The README records both.
    * - R7
      - The offset row was read as running at every corner.
      - none

@@ -31,12 +31,13 @@ the count is L·K.
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and the
-estimated wire loads of each schematic, kit device models) in one whole run of
-`signoff run signoff/cicstep.toml` on 2026-12-20, which ended with every failure on the
-pending list. Nothing is drawn yet, so no figure comes from an extracted layout, and the
-real-number model is not built yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C). A blank corner was not run,
-because its row is stated at typical.
+estimated wire loads of each schematic, kit device models), in the CI run of `.ci/run` on a
+clean clone on 2026-12-20, which ended SIGNOFF OPEN with every failure on the pending list.
+A whole run in the work tree the same day gave the same figures to the last digit. Nothing
+is drawn yet, so no figure comes from an extracted layout, and the real-number model is not
+built yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+125 C) and ff_cold (1.98 V, -40 C). A blank corner was not run, because its row is stated
+at typical.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -74,9 +75,11 @@ L·K = 15.53.
 The channel draws 96 µA from VDD, of which the OTA, its bias and the CMFB take 93 µA. The
 reference tap string runs from the references and is not counted in that figure.
 
-The CPU time of the channel is 3.4 s per clock cycle on the conv_short deck at tt (3.8 s at
-ss_cold, 5.2 s at ff_cold), measured with eight runs sharing eight cores. A whole
-`signoff run` took 28 minutes of wall time and 161 CPU minutes on that machine.
+The CPU time of the channel on the conv_short deck at tt is 3.4 s per clock cycle in the
+work-tree run and 4.5 s in the CI run, both with eight ngspice runs sharing eight cores
+(ff_cold is the slowest corner, 5.2 and 6.7 s). The whole `signoff run` took 28 minutes of
+wall time (161 CPU minutes) in the work tree and about 35 minutes in the CI run, against
+the 30-minute aim for CI. supply_step at ff_cold finishes last.
 
 ## Use
 
