@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 specification, the plan and the locked limits and tried to break it with worked cases.
 A second reading of the plan added case S1. Each finding below changed the plan or
 was found to be no fault. The last column names the run that now covers it, or says
-that the part is not built yet.
+that the part is not built yet. Its figures come from the schematic, in the CI run of
+2026-12-20.
 
 .. list-table::
    :header-rows: 1

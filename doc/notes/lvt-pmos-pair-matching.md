@@ -1,13 +1,14 @@
 # LVT PMOS input pair far larger than planned
 
 The plan sized the OTA input pair for σ(Vos) = 0.85 mV with about 130 to 170 fF on each
-summing node. A 30-sample mismatch run of a 10/4 µm pfet_01v8_lvt at 10 µA gave σ(ΔVgs) of
-2.1 mV, which puts the kit's LVT PMOS matching at about 10 to 15 mV·µm, and worse at long L.
+summing node. A 30-sample mismatch run of a 10/4 µm pfet_01v8_lvt pair at 10 µA (a
+development deck at tt, not kept in the project) gave σ(ΔVgs) of 2.1 mV, which puts the kit's LVT PMOS matching at about 10 to 15 mV·µm, and worse at long L.
 
 Cause: the plan took a matching coefficient near that of the regular devices.
 
 Fix: a wide, short pair (96/4 µm, 20 µA a side) for the most gm per gate capacitance. The
 pair now carries about 1.5 pF of gate capacitance, so the p2 feedback factor is near 0.2
-instead of 0.42 to 0.48. The loop still reaches τ ≤ 16 ns at every corner (ota_ac), and
-the offset bench reads 3σ = 6.0 mV. The integrator leak (Cin + Cr1 + C2 + Cp)/(A·Ci) grows
-to about 1.4e-3 at 73 dB, which the model must carry with the real Cp.
+instead of 0.42 to 0.48. In the CI run of 2026-12-20 on the schematic, the loop still
+reaches τ ≤ 16 ns at every corner (ota_ac), and the offset bench reads a mean ± 3σ of -4.5
+to 6.0 mV. The integrator leak (Cin + Cr1 + C2 + Cp)/(A·Ci) grows
+to about 1.4e-3 at 73 dB (an estimate from those figures), which the model must carry with the real Cp.

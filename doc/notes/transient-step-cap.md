@@ -5,5 +5,6 @@ ngspice caps its largest time step at the tstep of the tran line. The phasegen b
 offset deck at 1 ns took 2.5 CPU minutes a sample.
 
 Fix: a tstep of 10 ns (2 ns in the settle deck) and the KLU solver in the channel decks.
-The step control still resolves every edge. On the supply deck this took the channel from
-2.4 to 1.8 CPU seconds a cycle with the same current to 4 digits.
+The step control still resolves every edge. On development copies of the supply deck at tt
+this took the channel from 2.4 to 1.8 CPU seconds a cycle with the same current to 4
+digits.
