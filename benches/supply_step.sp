@@ -40,25 +40,7 @@ let complete = 1
 let reading = 0
 while reading < 2
   let at = 85.9e-6 + reading * 84e-6
-  let upper = 0
-  let lower = 0
-  let bit = 0
-  while bit < 12
-    meas tran count_bit find v(u$&bit) at=$&at
-    let upper = upper + 2^bit * (count_bit gt half)
-    let bit = bit + 1
-  end
-  meas tran count_bit find v(u11) at=$&at
-  let upper = upper - 4096 * (count_bit gt half)
-  let bit = 0
-  while bit < 6
-    meas tran count_bit find v(l$&bit) at=$&at
-    let lower = lower + 2^bit * (count_bit gt half)
-    let bit = bit + 1
-  end
-  meas tran count_bit find v(l5) at=$&at
-  let lower = lower - 64 * (count_bit gt half)
-  meas tran done_level find v(done) at=$&at
+  source $ROOT/benches/counts.ctl
   if done_level lt half
     echo "conversion $&reading was not done at its reading"
     let complete = 0
@@ -78,8 +60,6 @@ if complete
 end
 
 * LEVEL AND DECISION EDGES
-set wr_singlescale
-set wr_vecnames
-wrdata edges.txt v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
+source $ROOT/benches/edges.ctl
 .endc
 .end

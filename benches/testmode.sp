@@ -57,16 +57,7 @@ echo "k_capacitors = $&k_capacitors"
 * COUNT
 let half = vecmax(v(vdd)) / 2
 let at = 133.9e-6
-let upper = 0
-let bit = 0
-while bit < 12
-  meas tran count_bit find v(u$&bit) at=$&at
-  let upper = upper + 2^bit * (count_bit gt half)
-  let bit = bit + 1
-end
-meas tran count_bit find v(u11) at=$&at
-let upper = upper - 4096 * (count_bit gt half)
-meas tran done_level find v(done) at=$&at
+source $ROOT/benches/counts.ctl
 let k_count = upper / 128
 let count_expected = 128 * k_capacitors
 let count_error = abs(upper - count_expected)
@@ -80,8 +71,6 @@ else
 end
 
 * LEVEL AND DECISION EDGES
-set wr_singlescale
-set wr_vecnames
-wrdata edges.txt v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
+source $ROOT/benches/edges.ctl
 .endc
 .end
