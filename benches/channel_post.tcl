@@ -1,14 +1,21 @@
 #!/usr/bin/env tclsh
 
+# A sample at the threshold counts as high, so an edge through such a sample is kept.
 proc crossings {times values threshold} {
     set result {}
     set previous [lindex $values 0]
     set previousTime [lindex $times 0]
+    set high [expr {$previous >= $threshold}]
     foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {($previous - $threshold) * ($value - $threshold) < 0} {
-            set fraction [expr {($threshold - $previous) / ($value - $previous)}]
-            set at [expr {$previousTime + $fraction * ($time - $previousTime)}]
-            lappend result [list $at [expr {$value > $previous ? "rise" : "fall"}]]
+        if {($value >= $threshold) != $high} {
+            set high [expr {!$high}]
+            if {$value == $previous} {
+                set at $time
+            } else {
+                set fraction [expr {($threshold - $previous) / ($value - $previous)}]
+                set at [expr {$previousTime + $fraction * ($time - $previousTime)}]
+            }
+            lappend result [list $at [expr {$high ? "rise" : "fall"}]]
         }
         set previous $value
         set previousTime $time

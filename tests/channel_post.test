@@ -16,6 +16,10 @@ test time-scale {the same edge with every time doubled gives twice the margin} -
     margin one_edge_slow.txt
 } -result 6.000
 
+test sample-on-threshold {an edge through a sample exactly at the threshold is kept} -body {
+    margin edge_on_threshold.txt
+} -result 3.000
+
 test worst-first {two edges, the smaller margin first} -body {
     margin two_edges_small_first.txt
 } -result 2.000
