@@ -71,7 +71,7 @@ that the part is not built yet. Its figures come from the schematic, in the CI r
      - risks the CI time aim
      - The faults are aimed at short benches, agreement runs ±0.6 V only, and the
        first channel deck measures the CPU time per clock cycle.
-     - Each channel deck prints cpu_s_per_cycle (3.4 to 4.5 s at tt on conv_short,
+     - Each channel deck prints cpu_s_per_cycle (3.4 to 4.7 s at tt on conv_short,
        depending on the load), and a whole signoff run took 28 to 35 minutes on eight
        cores, over the 30-minute aim. The README records both.
    * - R7

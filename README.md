@@ -75,11 +75,11 @@ L·K = 15.53.
 The channel draws 96 µA from VDD, of which the OTA, its bias and the CMFB take 93 µA. The
 reference tap string runs from the references and is not counted in that figure.
 
-The CPU time of the channel on the conv_short deck at tt is 3.4 s per clock cycle in the
-work-tree run and 4.5 s in the CI run, both with eight ngspice runs sharing eight cores
-(ff_cold is the slowest corner, 5.2 and 6.7 s). The whole `signoff run` took 28 minutes of
-wall time (161 CPU minutes) in the work tree and about 35 minutes in the CI run, against
-the 30-minute aim for CI. supply_step at ff_cold finishes last.
+The CPU time of the channel on the conv_short deck at tt was 3.4 s per clock cycle in the
+first work-tree run and 4.5 to 4.7 s in the clean-clone CI runs, each with eight ngspice runs
+sharing eight cores (ff_cold is the slowest corner, 5.2 to 6.7 s). The whole `signoff run`
+took 28 minutes of wall time (161 CPU minutes) in the work tree and 33 to 35 minutes in the
+CI runs, against the 30-minute aim for CI. supply_step at ff_cold finishes last.
 
 ## Use
 
