@@ -2,38 +2,15 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist regenerated rtl test clean
+.PHONY: run build netlist rtl test clean
 
 # A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
 run: build
 	signoff sim signoff/cicstep.toml conv_short --corner tt
 
-build: netlist rtl regenerated
-
-# fresh schematics for signoff's rebuilt check against xschem/
-regenerated: $(CELLS:%=build/schematics/%.sch) $(CELLS:%=build/schematics/%.sym)
+build: netlist rtl
 
 # SCHEMATICS
-SCHEMATIC_WRITER = tools/schematic/writer.py
-ANALOG_CELLS = ota ota_bias cmfb
-SWITCHED_CELLS = integrator phasegen
-generated = $(foreach cell,$(1),build/schematics/$(cell).sch build/schematics/$(cell).sym)
-
-.PHONY: schematics
-schematics:
-	python3 tools/schematic/analog.py xschem
-	python3 tools/schematic/switched.py xschem
-	python3 tools/schematic/comparator.py xschem
-
-$(call generated,$(ANALOG_CELLS)) &: tools/schematic/analog.py $(SCHEMATIC_WRITER)
-	python3 tools/schematic/analog.py build/schematics
-
-$(call generated,$(SWITCHED_CELLS)) &: tools/schematic/switched.py $(SCHEMATIC_WRITER)
-	python3 tools/schematic/switched.py build/schematics
-
-$(call generated,comparator) &: tools/schematic/comparator.py $(SCHEMATIC_WRITER)
-	python3 tools/schematic/comparator.py build/schematics
-
 netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

@@ -13,7 +13,7 @@ acore [clk_d rst_n_d start_d tm_d short_d d_d]
 + [inen_d dac1en_d dac2en_d dac2fix_d dac2pol_d rst_d busy_d done_d
 + u0_d u1_d u2_d u3_d u4_d u5_d u6_d u7_d u8_d u9_d u10_d u11_d l0_d l1_d l2_d l3_d l4_d l5_d]
 + sequencer_core
-.model sequencer_core d_cosim(simulation="/usr/local/lib/ngspice/ivlng.so"
+.model sequencer_core d_cosim(simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1n)
 
 * OUTPUT BRIDGES
