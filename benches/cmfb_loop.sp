@@ -1,5 +1,7 @@
 * cmfb_loop: common-mode loop gain with the switches held in each phase
 
+.include benches/switches.spice
+
 * SUPPLY AND REFERENCES
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
@@ -10,17 +12,10 @@ rrn vrn_src vrefn 10
 
 xbias vdd 0 vrefp vrefn nbias ncas pbias pcas cmref vcm vcmi ota_bias
 
-* PHASE LEVELS
-.subckt levels p1 p1b p2 p2b vdd phase=2
-vp1 p1s 0 {phase==1 ? vdd : 0}
-vp1b p1bs 0 {phase==1 ? 0 : vdd}
-vp2 p2s 0 {phase==2 ? vdd : 0}
-vp2b p2bs 0 {phase==2 ? 0 : vdd}
-r1 p1s p1 100
-r2 p1bs p1b 100
-r3 p2s p2 100
-r4 p2bs p2b 100
-.ends
+* INPUT PINS
+* the multiplexer's common mode, both pins behind 200 ohm
+vpins pins_source 0 0.8
+rpins pins_source pins 100
 
 * LOOP PROBE
 * Series voltage (vi) and shunt current (ii) injection at the cmc gates for the two-run
@@ -31,55 +26,25 @@ ii 0 b dc 0 ac 0
 .ends
 
 * INTEGRATING PHASE NETWORK (p2)
-xlev2 q1 q1b q2 q2b vdd levels phase=2
-xota2 vdd 0 gp2 gn2 outp2 outn2 cmcx2 nbias ncas pbias pcas ota
-xcm2 vdd 0 outp2 outn2 cmc2 vcm cmref q1 q1b q2 q2b cmfb
+xqhold qp1 qp1b qp2 qp2b qins qinsb qinx qinxb qr1c qr1cb qr1h
++ qr1hb qr1l qr1lb qr2c qr2cb qr2h qr2hb qr2l qr2lb qrsw qrswb switch_hold phase=2
+xota2 vdd 0 sump2 sumn2 outp2 outn2 cmcx2 nbias ncas pbias pcas ota
+xcm2 vdd 0 outp2 outn2 cmc2 vcm cmref qp1 qp1b qp2 qp2b cmfb
 xprc2 cmc2 cmcx2 probe
-rgp2 sump2 gp2 0
-rgn2 sumn2 gn2 0
-.subckt side2 sum out vref vcm
-xcin1 sum vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xcin2 sum vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xcr1 sum vref sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xcr2 sum vref sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xcs sum split sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xcu split vref sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xcsh1 split vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xcsh2 split vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-cx split 0 10f
-ldx split vcm 1G
-xci1 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xci2 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xci3 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xci4 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xci5 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xci6 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-* switch junctions and wiring on the summing node, estimate
-cpar sum 0 40f
-.ends
-xsp2 sump2 outn2 vrefp vcm side2
-xsn2 sumn2 outp2 vrefn vcm side2
+xqint vdd 0 pins pins vrefp vrefn vcm vcmi sump2 sumn2 outp2 outn2
++ qp1 qp1b qp2 qp2b qins qinsb qinx qinxb qr1c qr1cb qr1h
++ qr1hb qr1l qr1lb qr2c qr2cb qr2h qr2hb qr2l qr2lb qrsw qrswb integrator
 
 * SAMPLING PHASE NETWORK (p1)
-xlev1 r1 r1b r2 r2b vdd levels phase=1
-xota1 vdd1 0 gp1 gn1 outp1 outn1 cmcx1 nbias ncas pbias pcas ota
+xrhold rp1 rp1b rp2 rp2b rins rinsb rinx rinxb rr1c rr1cb rr1h
++ rr1hb rr1l rr1lb rr2c rr2cb rr2h rr2hb rr2l rr2lb rrsw rrswb switch_hold phase=1
+xota1 vdd1 0 sump1 sumn1 outp1 outn1 cmcx1 nbias ncas pbias pcas ota
 vmeas1 vdd vdd1 0
-xcm1 vdd 0 outp1 outn1 cmc1 vcm cmref r1 r1b r2 r2b cmfb
+xcm1 vdd 0 outp1 outn1 cmc1 vcm cmref rp1 rp1b rp2 rp2b cmfb
 xprc1 cmc1 cmcx1 probe
-rgp1 sump1 gp1 0
-rgn1 sumn1 gn1 0
-.subckt side1 sum out
-xci1 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xci2 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xci3 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xci4 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xci5 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xci6 sum out sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-* switch junctions and wiring on the summing node, estimate
-cpar sum 0 40f
-.ends
-xsp1 sump1 outn1 side1
-xsn1 sumn1 outp1 side1
+xrint vdd 0 pins pins vrefp vrefn vcm vcmi sump1 sumn1 outp1 outn1
++ rp1 rp1b rp2 rp2b rins rinsb rinx rinxb rr1c rr1cb rr1h
++ rr1hb rr1l rr1lb rr2c rr2cb rr2h rr2hb rr2l rr2lb rrsw rrswb integrator
 
 * OUTPUT LOADS
 * comparator input and output wiring, estimate
@@ -137,6 +102,10 @@ meas ac fc2 when loop2db=0 fall=last
 meas ac ph2 find loop2ph at=fc2
 meas ac fc1 when loop1db=0 fall=last
 meas ac ph1 find loop1ph at=fc1
+* The bias inductors resonate near 3 Hz and add a spurious turn to the continuous phase, so
+* each phase is wrapped into (-360, 0]: a loop past -180 degrees still reads a negative margin.
+let ph2 = ph2 - 360 * ceil(ph2 / 360)
+let ph1 = ph1 - 360 * ceil(ph1 / 360)
 let pm_p2_deg = 180+ph2
 let pm_p1_deg = 180+ph1
 let pm_deg = min(pm_p1_deg, pm_p2_deg)

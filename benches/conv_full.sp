@@ -21,7 +21,7 @@ rtm tm 0 1k
 .option klu
 .control
 save v(vdd) v(done) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11)
-save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5)
+save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(xdut.outp) v(xdut.outn)
 save v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
 tran 10n 278u
 rusage trantime
@@ -38,8 +38,17 @@ echo "lower = $&lower"
 let result_mv = 1000 * (upper + 0.125 * lower) * 0.8 / 256
 let error_mv = abs(result_mv - 450)
 echo "result_mv = $&result_mv"
+
+* RESIDUE-CORRECTED RESULT
+* +0.45 V sits on a code centre, so the row reads 0 for any analog error under half a step
+let residue_at = 276.99e-6
+source $ROOT/benches/residue.ctl
+let residue_result_mv = 1000 * ((upper + 0.125 * lower) * 0.8 + residue) / 256
+let residue_error_mv = abs(residue_result_mv - 450)
+echo "residue_result_mv = $&residue_result_mv"
 if done_level gt half
   echo "error_mv = $&error_mv"
+  echo "residue_error_mv = $&residue_error_mv"
 else
   echo "the conversion was not done at its reading"
 end

@@ -24,7 +24,7 @@ rtm tm 0 1k
 .option klu
 .control
 save v(vdd) v(done) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11)
-save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5)
+save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(xdut.outp) v(xdut.outn)
 save v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
 tran 10n 254.2u
 echo "clock_cycles = 254"
@@ -47,6 +47,9 @@ while reading < 3
 
   * Vin = (Qupper + K Qlower) Vr1 / N at the nominal K = 0.125
   let estimate_$&reading = (upper + 0.125 * lower) * 0.8 / 64
+  let residue_at = 84.99e-6 + reading * 84e-6
+  source $ROOT/benches/residue.ctl
+  let corrected_$&reading = ((upper + 0.125 * lower) * 0.8 + residue) / 64
   let reading = reading + 1
 end
 
@@ -63,6 +66,23 @@ end
 echo "zero_mv = $&zero_mv"
 echo "positive_mv = $&positive_mv"
 echo "negative_mv = $&negative_mv"
+
+* RESIDUE-CORRECTED RESULTS
+* The codes sit on code centres, so the row reads 0 for any analog error under half a step.
+* The residue left in the integrator shows what the code hides.
+let residue_zero_mv = 1000 * corrected_0
+let residue_positive_mv = 1000 * (corrected_1 - corrected_0)
+let residue_negative_mv = 1000 * (corrected_2 - corrected_0)
+let residue_error_mv = abs(residue_positive_mv - 600)
+if abs(residue_negative_mv + 600) > residue_error_mv
+  let residue_error_mv = abs(residue_negative_mv + 600)
+end
+echo "residue_zero_mv = $&residue_zero_mv"
+echo "residue_positive_mv = $&residue_positive_mv"
+echo "residue_negative_mv = $&residue_negative_mv"
+if complete
+  echo "residue_error_mv = $&residue_error_mv"
+end
 if complete
   echo "error_mv = $&error_mv"
 end

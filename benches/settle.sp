@@ -1,4 +1,4 @@
-* cicstep integrator settling: one full Vr1 step of DAC1, p2 held 2 us
+* cicstep integrator settling: one full Vr1 step of DAC1 in a real p2, then a p2 held 2 us for the drift
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/cicstep.spice
 .include benches/fixture.spice
@@ -14,17 +14,18 @@ vinn_source vinn_source 0 0.8
 rinn vinn_source vinn 200
 
 * CLOCK
-* rising edges every 1 us from 1 us; the clock stays low from 5.5 us to 7.5 us
+* rising edges every 1 us from 1 us; after the step the clock stays low from 6.5 us to 8.5 us
 vclk clk_source 0 pwl(0 0 1u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0 2u 0 2.001u {vdd} 2.5u {vdd} 2.501u 0
 + 3u 0 3.001u {vdd} 3.5u {vdd} 3.501u 0 4u 0 4.001u {vdd} 4.5u {vdd} 4.501u 0
-+ 5u 0 5.001u {vdd} 5.5u {vdd} 5.501u 0 7.5u 0 7.501u {vdd} 8u {vdd} 8.001u 0)
++ 5u 0 5.001u {vdd} 5.5u {vdd} 5.501u 0 6u 0 6.001u {vdd} 6.5u {vdd} 6.501u 0
++ 8.5u 0 8.501u {vdd} 9u {vdd} 9.001u 0)
 rclk clk_source clk 100
 
 * LEVELS
-* reset in the cycle from 4 us, DAC1 alone in the cycle from 5 us
+* reset in the cycle from 4 us, DAC1 alone in the cycle from 5 us, then nothing moves
 vrst rst_source 0 pwl(0 0 4.005u 0 4.006u {vdd} 5.005u {vdd} 5.006u 0)
 rrst rst_source rst 1k
-vdac1en dac1en_source 0 pwl(0 0 5.005u 0 5.006u {vdd})
+vdac1en dac1en_source 0 pwl(0 0 5.005u 0 5.006u {vdd} 6.005u {vdd} 6.006u 0)
 rdac1en dac1en_source dac1en 1k
 rinen inen 0 1k
 rdac2en dac2en 0 1k
@@ -35,21 +36,32 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
 .option klu
 .control
 save v(clk) v(xdut.outp) v(xdut.outn)
-tran 2n 7.45u 4.9u
-meas tran t_fall when v(clk)=0.9 fall=last
+tran 2n 8.45u 4.9u
 let y = v(xdut.outn) - v(xdut.outp)
-meas tran y_start find y at=5.49u
+
+* SETTLING IN THE REAL P2
+* judged from 400 ns after the falling clock edge to the next rising edge, which ends p2
+meas tran t_fall when v(clk)=0.9 fall=1
+meas tran t_rise when v(clk)=0.9 rise=2
 let t_check = t_fall + 400n
-meas tran y_final find y at=7.45u
-meas tran y_high max y from=$&t_check to=7.45u
-meas tran y_low min y from=$&t_check to=7.45u
-let error = abs(y_high - y_final)
-if abs(y_low - y_final) > error
-  let error = abs(y_low - y_final)
+meas tran y_start find y at=5.49u
+meas tran y_end find y at=$&t_rise
+meas tran y_high max y from=$&t_check to=$&t_rise
+meas tran y_low min y from=$&t_check to=$&t_rise
+let error = abs(y_high - y_end)
+if abs(y_low - y_end) > error
+  let error = abs(y_low - y_end)
 end
-let error_pct = 100 * error / abs(y_final - y_start)
-let step_mv = 1000 * (y_final - y_start)
+let step_mv = 1000 * (y_end - y_start)
+let error_pct = 100 * error / abs(y_end - y_start)
 echo "step_mv = $&step_mv"
 echo "error_pct = $&error_pct"
+
+* HOLD DRIFT
+* the p2 from 6.5 us moves no charge and is held for 2 us
+meas tran y_hold_start find y at=6.95u
+meas tran y_hold_end find y at=8.45u
+let hold_drift_pct_per_us = 100 * abs(y_hold_end - y_hold_start) / abs(y_end - y_start) / 1.5
+echo "hold_drift_pct_per_us = $&hold_drift_pct_per_us"
 .endc
 .end

@@ -6,8 +6,9 @@
 .include benches/channel.spice
 
 * SUPPLY STEP
-* VDD steps up by 100 mV in 10 ns, 40 cycles into the second conversion
-.param tstep=127u dvdd=0.1
+* VDD steps by 100 mV in 10 ns, 40 cycles into the second conversion, up from the low and
+* typical supplies and down from the high one, to stay inside 1.62 to 1.98 V
+.param tstep=127u dvdd={vdd > 1.9 ? -0.1 : 0.1}
 
 * INPUT
 vinp_source vinp_source 0 1.1
@@ -27,7 +28,7 @@ rtm tm 0 1k
 .option klu
 .control
 save v(vdd) v(done) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11)
-save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5)
+save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(xdut.outp) v(xdut.outn)
 save v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
 tran 10n 170.2u
 rusage trantime
@@ -50,13 +51,18 @@ while reading < 2
 
   * Vin = (Qupper + K Qlower) Vr1 / N at the nominal K = 0.125
   let estimate_$&reading = (upper + 0.125 * lower) * 0.8 / 64
+  let residue_at = 84.99e-6 + reading * 84e-6
+  source $ROOT/benches/residue.ctl
+  let corrected_$&reading = ((upper + 0.125 * lower) * 0.8 + residue) / 64
   let reading = reading + 1
 end
 
 * RESULT SHIFT
 let shift_mv = 1000 * abs(estimate_1 - estimate_0)
+let residue_shift_mv = 1000 * abs(corrected_1 - corrected_0)
 if complete
   echo "shift_mv = $&shift_mv"
+  echo "residue_shift_mv = $&residue_shift_mv"
 end
 
 * LEVEL AND DECISION EDGES

@@ -86,7 +86,7 @@ module sequencer (
       dac2en     <= 1'b0;
       dac2fix    <= 1'b0;
       dac2pol    <= 1'b0;
-      rst        <= 1'b0;
+      rst        <= 1'b1;
     end else begin
       state     <= state_next;
       remaining <= remaining_next;
@@ -98,7 +98,8 @@ module sequencer (
         done <= 1'b1;
       end
       busy    <= state_next != IDLE;
-      rst     <= state_next == RESET || state_next == TM_RESET;
+      // The channel idles in reset, so the summing nodes sit on VCMI from power-up.
+      rst     <= state_next == IDLE || state_next == RESET || state_next == TM_RESET;
       inen    <= state_next == STEP1;
       dac1en  <= state_next == STEP1 || state_next == HANDOVER
                  || state_next == TM_PLUS || state_next == TM_MINUS;

@@ -1,0 +1,94 @@
+* leak: integrator decay per idle cycle after a preloaded residue of each sign
+.include benches/switches.spice
+.option reltol=1e-5
+.param preload=0.45
+
+* SUPPLY AND REFERENCES
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
+csupply vdd 0 100p
+vrefp_source vrefp_source 0 1.2
+rrefp vrefp_source vrefp 20
+crefp vrefp 0 20p
+vrefn_source vrefn_source 0 0.4
+rrefn vrefn_source vrefn 20
+crefn vrefn 0 20p
+
+* INPUT
+vinp_source vinp_source 0 {0.8 + preload / 2}
+rinp vinp_source vinp 200
+vinn_source vinn_source 0 {0.8 - preload / 2}
+rinn vinn_source vinn 200
+
+* CHANNEL ANALOG CORE
+xbias vdd 0 vrefp vrefn nbias ncas pbias pcas cmref vcm vcmi ota_bias
+xota vdd 0 sump sumn outp outn cmc nbias ncas pbias pcas ota
+xcmfb vdd 0 outp outn cmc vcm cmref p1 p1b p2 p2b cmfb
+xint vdd 0 vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn p1 p1b p2 p2b
++ ins insb inx inxb r1c r1cb r1h r1hb r1l r1lb r2c r2cb r2h r2hb r2l r2lb rsw rswb integrator
+* comparator inputs and wiring, estimate
+cloadp outp 0 25f
+cloadn outn 0 25f
+
+* SWITCH CONTROLS
+* reset for cycles 0 to 4, the input bank in cycle 5, then idle; levels move in the gap
+* between p2 and the next p1, as phasegen's latches move them
+xdrive vdd rst inen p1 p1b p2 p2b ins insb inx inxb r1c r1cb r1h r1hb r1l r1lb
++ r2c r2cb r2h r2hb r2l r2lb rsw rswb switch_drive
+vrst rst 0 pwl(0 1 5.002u 1 5.003u 0)
+vinen inen 0 pwl(0 0 5.002u 0 5.003u 1 6.002u 1 6.003u 0)
+
+.option klu
+.control
+save v(outp) v(outn) v(sump) v(sumn)
+let preloads = vector(2)
+let preloads[0] = 0.45
+let preloads[1] = -0.45
+
+* SUMMING-NODE ERROR
+* Every p2 the switched capacitors (Cin, Cr1 and DAC2, 4.75 units against Ci's 6) take
+* C v(sum) from Ci. The decay of the residue itself over a few cycles lies below the
+* transient's charge accuracy, so the leak comes from the summing-node error against the
+* residue at the end of each idle p2, fitted over both signs so that the offset drops out.
+let count = 0
+let sum_y = 0
+let sum_s = 0
+let sum_yy = 0
+let sum_ys = 0
+let run = 0
+while run < 2
+  let preload_now = preloads[run]
+  if run > 0
+    alterparam preload = $&preload_now
+    reset
+  end
+  tran 10n 16u
+  let y = v(outn) - v(outp)
+  let error = v(sump) - v(sumn)
+  let cycle = 6
+  while cycle < 16
+    let at = cycle * 1e-6 + 0.99e-6
+    meas tran y_end find y at=$&at
+    meas tran error_end find error at=$&at
+    let count = count + 1
+    let sum_y = sum_y + y_end
+    let sum_s = sum_s + error_end
+    let sum_yy = sum_yy + y_end * y_end
+    let sum_ys = sum_ys + y_end * error_end
+    let cycle = cycle + 1
+  end
+  let held_mv = 1000 * y_end
+  echo "residue_mv_$&run = $&held_mv"
+  let run = run + 1
+end
+
+* LEAK
+let slope = (count * sum_ys - sum_y * sum_s) / (count * sum_yy - sum_y * sum_y)
+let gain_db = 20 * log10(abs(1 / slope))
+let leak_ppm = -1e6 * 4.75 / 6 * slope
+let offset_uv = 1e6 * (sum_s - slope * sum_y) / count
+echo "loop_gain_db = $&gain_db"
+echo "summing_offset_uv = $&offset_uv"
+echo "leak_ppm = $&leak_ppm"
+.endc
+.end

@@ -10,5 +10,11 @@ Fix: a wide, short pair (96/4 µm, 20 µA a side) for the most gm per gate capac
 pair now carries about 1.5 pF of gate capacitance, so the p2 feedback factor is near 0.2
 instead of 0.42 to 0.48. In the CI run of 2026-12-20 on the schematic, the loop still
 reaches τ ≤ 16 ns at every corner (ota_ac), and the offset bench reads a mean ± 3σ of -4.5
-to 6.0 mV. The integrator leak (Cin + Cr1 + C2 + Cp)/(A·Ci) grows
-to about 1.4e-3 at 73 dB (an estimate from those figures), which the model must carry with the real Cp.
+to 6.0 mV.
+
+An earlier version of this note put the integrator leak at (Cin + Cr1 + C2 + Cp)/(A·Ci),
+about 1.4e-3. That was wrong. The gate capacitance Cp is never reset, so it scales the
+integrator's gain and drops out of the charge balance. The leak per cycle is close to
+C_switched/(A·Ci), with C_switched = Cin + Cr1 + C2 (4.75 units against Ci's 6). The leak
+bench measures it from the summing-node error of a preloaded residue: 150 ppm per cycle at
+tt on the schematic (signoff sim signoff/cicstep.toml leak --corner tt, 2026-12-21).
