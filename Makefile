@@ -2,7 +2,7 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist rtl test clean
+.PHONY: run build netlist rtl test crossings clean
 
 # A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
 run: build
@@ -36,6 +36,20 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: build
 	tclsh tests/channel_post.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# The logs go to build/crossings/ and the results are recorded in doc/crossings.rst.
+CROSSING_BENCHES = ota_ac cmfb_loop startup comparator phasegen settle leak
+CROSSING_CORNERS = ff_hot_low ff_hot_high ss_cold_high ss_passives_low ff_passives_high
+
+crossings: build
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	  grep -E '^row|rror' build/crossings/$$bench.$$corner.log; \
+	done; done
 
 clean:
 	rm -rf build

@@ -9,8 +9,8 @@ for headroom at 1.62 V} 520 -600 0 0 0.2 0.2 {}
 T {384 um2 for offset,
 W/L 24 keeps Vsg low} 280 -220 0 0 0.2 0.2 {}
 T {MLN, MLP: one unit each, long for matching} 1880 -575 0 0 0.2 0.2 {}
-T {cascodes: one unit each, copies of the
-bias replicas MP6 and MN5} 1880 -470 0 0 0.2 0.2 {}
+T {cascodes: copies of the bias replicas MP6 and MN5;
+NMOS at 8 um keeps 0.1 V above Vdsat at 125 C, 1.62 V} 1880 -470 0 0 0.2 0.2 {}
 T {MSN, MSP: 20 uA, long for matching
 MCN, MCP: one unit each, mirrored from cmref} 1880 -180 0 0 0.2 0.2 {}
 T {estimated wire loads} 280 -10 0 0 0.2 0.2 {}
@@ -158,14 +158,14 @@ spiceprefix=X
 C {lab_pin.sym} 1000 -460 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -320 0 0 {name=MNCN
 L=1
-W=4
+W=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -236,14 +236,14 @@ C {lab_pin.sym} 1500 -460 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -460 0 0 {name=l18 sig_type=std_logic lab=pcas}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 -320 0 0 {name=MNCP
 L=1
-W=4
+W=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X

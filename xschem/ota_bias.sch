@@ -316,14 +316,14 @@ C {lab_pin.sym} 960 -620 0 0 {name=l21 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1000 -620 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -470 0 0 {name=MN5
 L=1
-W=4
+W=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
