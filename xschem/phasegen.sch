@@ -9,14 +9,14 @@ T {CLOCK INPUT AND NON-OVERLAP} 40 -560 0 0 0.4 0.4 {}
 T {PHASE DRIVERS} 820 -560 0 0 0.4 0.4 {}
 T {LEVEL LATCHES, TRANSPARENT IN P1} 1300 -180 0 0 0.4 0.4 {}
 T {SWITCH CONTROLS} 2040 -180 0 0 0.4 0.4 {}
-T {bottom-plate lag, about 1.5 ns} 200 260 0 0 0.2 0.2 {}
+T {bottom-plate lag, about 2 ns} 200 260 0 0 0.2 0.2 {}
 T {non-overlap gap, 3 ns or more at ff_cold} 700 330 0 0 0.2 0.2 {}
-T {bottom-plate lag, about 1.5 ns} 200 960 0 0 0.2 0.2 {}
+T {bottom-plate lag, about 2 ns} 200 960 0 0 0.2 0.2 {}
 T {non-overlap gap, 3 ns or more at ff_cold} 700 1030 0 0 0.2 0.2 {}
 T {No kit cell of two devices drives the phase lines.
-p1 and p2 each carry about 70 fF of switch gates,
-latch enables and wire, and cclk matches p1.} 980 -520 0 0 0.2 0.2 {}
-T {ins waits for a2r to fall, about 2 ns into p1, so that a
+p1 carries about 60 fF of switch gates, latch
+enables and wire, p2 about 30 fF. cclk matches p1.} 980 -520 0 0 0.2 0.2 {}
+T {ins waits for a2r to fall, 2 to 3 ns into p1, so that a
 change of the inen latch has settled before the bank
 connects. From p1d it would race the latch.} 2340 -100 0 0 0.2 0.2 {}
 T {input bank} 2340 -20 0 0 0.3 0.3 {}

@@ -10,5 +10,5 @@ The bench had first missed it. At the default trtol ngspice crossed the whole la
 opening in one 1 ns step, so the deck now sets trtol = 1.
 
 Fix: ins is gated by a2r, the delayed copy of p1 that also sets p1d's lag, so it turns on
-about 2 ns into p1 and falls with p1d. The latched level has settled long before, and
+2 to 3 ns into p1 and falls with p1d. The latched level has settled long before, and
 the bench reads 0 at all four corners.
