@@ -10,4 +10,5 @@ The generator drawn from kit cells feeds the delayed bottom-plate phase straight
 cross-coupled NOR, whose threshold sits lower than that of the inverter it replaces, so it
 needs less resistance for the same gap. It uses 110 µm, chosen on that ground and not
 swept. The phasegen bench (schematic, trtol = 1) reads 4.5 ns at ff_cold, 6.0 ns at tt and
-7.9 to 9.9 ns at the slow corners.
+7.9 to 9.9 ns at the slow corners. With the p2d lag of 3.3 ns at ss_cold, the gap and the
+lag take 13.2 ns of the 15 ns allowed.
