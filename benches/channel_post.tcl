@@ -104,7 +104,7 @@ proc cpuPerCycle {path} {
         error "$path: no clock_cycles line"
     }
     if {![string is double -strict $seconds]} { error "$path: not a number: $seconds" }
-    return [expr {$seconds / $cycles}]
+    return [expr {double($seconds) / $cycles}]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "channel_post.tcl"} {

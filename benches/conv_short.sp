@@ -6,10 +6,11 @@
 .include benches/channel.spice
 
 * INPUT
-* 0 V, then +0.6 V from 86.1 us, then -0.6 V from 170.1 us, each between conversions
-vinp_source vinp_source 0 pwl(0 0.8 86.1u 0.8 86.101u 1.1 170.1u 1.1 170.101u 0.5)
+* 0 V, then +0.6 V from 77.3 us and -0.6 V from 161.3 us. Each change lands in step 2 of
+* the conversion before, as a multiplexer moves on once step 1 and the handover are over.
+vinp_source vinp_source 0 pwl(0 0.8 77.3u 0.8 77.301u 1.1 161.3u 1.1 161.301u 0.5)
 rinp vinp_source vinp 200
-vinn_source vinn_source 0 pwl(0 0.8 86.1u 0.8 86.101u 0.5 170.1u 0.5 170.101u 1.1)
+vinn_source vinn_source 0 pwl(0 0.8 77.3u 0.8 77.301u 0.5 161.3u 0.5 161.301u 1.1)
 rinn vinn_source vinn 200
 
 * SEQUENCER PINS
@@ -26,7 +27,7 @@ rtm tm 0 1k
 save v(vdd) v(done) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11)
 save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(xdut.outp) v(xdut.outn)
 save v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
-tran 10n 254.2u
+tran 10n 254.2u 0 100n
 echo "clock_cycles = 254"
 rusage trantime
 

@@ -56,6 +56,10 @@ test cpu-cycles-scale {the same time over twice the cycles gives half} -body {
     cpu log_300s_200.txt
 } -result 1.500
 
+test cpu-whole-seconds {ngspice prints whole seconds without a decimal point} -body {
+    cpu log_759s_254.txt
+} -result 2.988
+
 test cpu-no-time {a log without the analysis time fails} -body {
     cpu log_no_time.txt
 } -returnCodes error -match glob -result {*no transient analysis time*}
