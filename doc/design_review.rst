@@ -99,6 +99,120 @@ that the part is not built yet. Its figures come from the schematic, in the CI r
      - Not built yet: the integrator layout and its analog configuration stay in
        signoff/pending with this row in their description.
 
+Review of the first circuit
+---------------------------
+
+A reading of the first circuit's netlists and decks, with two runs at ss_cold and ff_cold,
+found the cases below. Each is fixed, and the last column names the run that covers it.
+Figures are from the schematic unless the row says extracted, in the RUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The start-up bench held cmc at cmref through 1 MΩ and shorted the outputs with
+       1 kΩ, neither of which exists in the channel. At ff_cold the 4.5 µs figure was an
+       output common mode creeping to 1.74 V, and elsewhere it read 0. Rebuilt on the
+       channel's own bias, OTA, CMFB and integrator with their phases running, the bench
+       then showed 24 µs at ss_cold after a 1 µs ramp: the floating summing nodes started far
+       from VCMI and only found it through the top-plate charge sharing, about 13% a
+       cycle, while the OTA starved.
+     - blocked startup at ss_cold
+     - The sequencer holds rst while idle and through power-on reset, so the summing nodes
+       sit on VCMI from power-up. The bench times the later of the bias current, the OTA
+       current and the output common mode reaching 1% of final, from a 100 µs and a 1 µs
+       ramp, and reports the slower.
+     - startup at every corner: STARTUP
+   * - C2
+     - The conversion inputs sit on code centres, so any analog error under half a step
+       read 0.
+     - hid the margin of conv_short, conv_full and supply_step
+     - conv_short, conv_full and supply_step print the residue-corrected result
+       ((Qupper + K·Qlower)·Vr1 + 3·(outn − outp))/N, with the outputs read at the end of
+       the last p2, and its error. K is the nominal 0.125 there, so a K of 0.121 adds
+       about 0.37 mV at Qlower = ±8.
+     - RESIDUE
+   * - C3
+     - The leak note counted the never-reset gate capacitance Cp and gave 1.4e-3 (case P2
+       of the plan's review).
+     - would have spent most of the INL row in the model
+     - Note corrected. The leak bench preloads ±150 mV, reads the summing-node error
+       against the residue at the end of ten idle p2 of each sign and takes
+       (C_switched/Ci)·slope. The decay itself lies below the transient's charge
+       accuracy (doc/notes/leak-below-transient-accuracy.md).
+     - leak at every corner: LEAK
+   * - C4
+     - A disabled input bank followed the pins, so a multiplexer step during step 2, the
+       test mode or idle counted as charge. This is case P1 of the plan's own review.
+     - degraded conv_short, conv_full and the test mode
+     - ins = p1d·inen_l and inx = p2d·inen_l + !inen_l, with ins gated by the delayed
+       p1 so that it cannot race the latch. conv_short changes its input inside step 2
+       of the conversion before.
+     - phasegen bank_wrong_states = 0 at every corner (row bank_isolation), conv_short at
+       every corner: CONVSHORT
+   * - C5
+     - settle took its final value after a 2 µs hold, so the 0.022% at ss_hot was drift.
+     - misread settle
+     - The error is judged from 400 ns after the falling clock edge to the end of a real
+       p2, against the value there, and the drift of a following held p2 is printed
+       apart (hold_drift_pct_per_us).
+     - SETTLE
+   * - C6
+     - ota_bias drew res_high_po at W = 1 µm, which the kit does not draw.
+     - blocked layout
+     - The kit's res_high_po_1p41 with L scaled to the same tt resistance
+       (doc/notes/bias-resistor-width.md).
+     - ota_ac and startup at every corner
+   * - C7
+     - supply_step stepped VDD to 2.08 V at ff_cold, and ota_ac and cmfb_loop took the
+       phase from cph through the bias inductors' resonance near 3 Hz.
+     - out-of-range bench, fragile phase
+     - supply_step steps down from the high supply. Each phase is wrapped into
+       (−360, 0] before the margin is taken, so a loop past −180 degrees still reads a
+       negative margin (a wrap into (−180, 180] would read it as a large positive one).
+     - supply_step and ota_ac at every corner
+   * - C8
+     - ota_ac and cmfb_loop retyped the integrator's capacitor network.
+     - loop-gain proof blind to the drawn array
+     - Both instantiate the integrator cell with its switches held in each phase. The
+       0 Ω links to the OTA gates then gave a wrong operating point, and were removed
+       (doc/notes/zero-ohm-probe-resistors.md).
+     - ota_ac and cmfb_loop at every corner: LOOPS
+   * - C9
+     - The six sheets were written by a program, with no wire.
+     - schematics not a usable source
+     - Every sheet is drawn in xschem and edited as the source, phasegen from the kit's
+       sky130_fd_sc_hd cells. The netlists of ota, cmfb and comparator gave the same sorted
+       device list as before the redraw. ota_bias differed only in its resistors, and the
+       integrator only in the estimated wire loads that the extraction replaces.
+     - make netlist, and every bench
+   * - C10
+     - spice/sequencer.spice named the Icarus shim by an absolute path.
+     - machine path in the product
+     - simulation="ivlng".
+     - every channel bench
+   * - C11
+     - The crossings run gave 65.4 dB of OTA gain at ff, 125 C, 1.62 V and 63.4 dB at ss,
+       125 C, 1.62 V with low resistors and capacitors: the NMOS cascodes had 50 mV above
+       Vdsat.
+     - OTA gain under 66 dB inside the specification's ranges
+     - NMOS cascodes and their replica MN5 at 8/1 µm
+       (doc/notes/cascode-headroom-hot-low-supply.md).
+     - project row ota_gain_hot_low, make crossings (doc/crossings.rst)
+   * - C12
+     - At the default tolerance the mismatch deck read a 0.55% Cin/Cr1 error and an 8 mV
+       comparator offset on the nominal circuit, both numerical.
+     - false figures
+     - The mismatch and comparator offset decks run at reltol = 1e-6, where the nominal
+       circuit gives 0.0007% and 0.1 mV.
+     - mismatch and comparator_offset, 30 samples at tt: MISMATCH
+
 Checked and found sound
 -----------------------
 
