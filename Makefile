@@ -2,13 +2,13 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist rtl test clean
+.PHONY: run build netlist layout rtl test clean
 
 # A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
 run: build
 	signoff sim signoff/cicstep.toml conv_short --corner tt
 
-build: netlist rtl
+build: netlist layout rtl
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -17,6 +17,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
+	@test -s $@
+
+# LAYOUT
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/integrator.gds
+
+build/layout/integrator.gds: layout/integrator.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	@test -s $@
 
 # LOGIC
