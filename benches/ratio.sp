@@ -62,6 +62,7 @@ xdac2 vdd 0 inp inn r2_stepp r2_stepn vcm vcmi sum_r2p sum_r2n outp outn
 save i(vsum_inp) i(vsum_inn) i(vsum_r1p) i(vsum_r1n) i(vsum_r2p) i(vsum_r2n)
 save v(xdac2.xp) v(xdac2.xn) v(xdac2.bup) v(xdac2.bun)
 tran 1n 3u
+rusage trantime
 
 * CHARGES
 meas tran q_inp integ i(vsum_inp) from=0.9u to=2.9u
