@@ -2,7 +2,7 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist layout rtl test clean
+.PHONY: run build netlist layout picture rtl test clean
 
 # A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
 run: build
@@ -27,6 +27,12 @@ layout: build/layout/integrator.gds
 build/layout/integrator.gds: layout/integrator.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	@test -s $@
+
+# The committed picture of the drawn core, made with KLayout's Python module
+picture: doc/integrator_layout.png
+
+doc/integrator_layout.png: build/layout/integrator.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
 
 # LOGIC
 RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
