@@ -238,12 +238,12 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 
 # DUMMY RING
+# The ring reaches vss through the corner dummy's plate tie.
 rect metal5 [expr {$x_first - 0.9}] [expr {$y_first - 0.9}] [expr {$x_last + 0.9}] [expr {$y_first + 0.9}]
 rect metal5 [expr {$x_first - 0.9}] [expr {$y_last - 0.9}] [expr {$x_last + 0.9}] [expr {$y_last + 0.9}]
 rect metal5 [expr {$x_first - 0.9}] [expr {$y_first - 0.9}] [expr {$x_first + 0.9}] [expr {$y_last + 0.9}]
 rect metal5 [expr {$x_last - 0.9}] [expr {$y_first - 0.9}] [expr {$x_last + 0.9}] [expr {$y_last + 0.9}]
 land_m4 bottom vss [expr {$x_first - 0.15}] [expr {$y_first - 4.1}]
-
 
 # SWITCHES
 # Source on the left, gate in the middle, drain on the right, each straight to its bus.
@@ -333,18 +333,18 @@ foreach bank {bottom top} {
 # STRAPS
 set x 0.3
 foreach net $straps {
-    set low {}
+    set levels {}
     foreach bank {bottom top} {
         foreach entry $bus_rows($bank) {
             lassign $entry name y
             if {$name ne $net} continue
-            lappend low $y
+            lappend levels $y
             rect via1 [expr {$x + 0.07}] [expr {$y - 0.13}] [expr {$x + 0.33}] [expr {$y + 0.13}]
             lappend reach($bank,$net) $x
         }
     }
-    set low [lsort -real $low]
-    rect metal1 $x [expr {[lindex $low 0] - 0.2}] [expr {$x + 0.4}] [expr {[lindex $low end] + 0.2}]
+    set levels [lsort -real $levels]
+    rect metal1 $x [expr {[lindex $levels 0] - 0.2}] [expr {$x + 0.4}] [expr {[lindex $levels end] + 0.2}]
     set x [expr {$x + 0.8}]
 }
 
@@ -353,9 +353,7 @@ foreach net $straps {
 foreach bank {bottom top} {
     set ends {}
     foreach {key xs} [array get reach $bank,*] { lappend ends {*}$xs }
-    set ends [lsort -real $ends]
-    set bank_left [lindex $ends 0]
-    set bank_right [lindex $ends end]
+    set bank_right [lindex [lsort -real $ends] end]
     foreach entry $bus_rows($bank) {
         lassign $entry net y
         set xs [lsort -real $reach($bank,$net)]
