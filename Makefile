@@ -50,6 +50,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: build
 	tclsh tests/channel_post.test
+	tclsh tests/ratio.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
