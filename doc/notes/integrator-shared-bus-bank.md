@@ -17,4 +17,5 @@ eight top-plate switches, and bottom plates leave downwards to the bank of the
 bottom-plate switches, so no pin comes near a node that floats in p2. Each bus spans only
 its own connections, with vss and vdd shields between the floating nodes. The input and
 DAC1 units of a side share the same two columns with their rows swapped, so the banks'
-wires have the same neighbours. The error went to 0.055 mV and K to 0.120.
+wires have the same neighbours. The error went to 0.055 mV, at the first ratio deck's own
+floor of about 0.15 mV, and K to 0.120.
