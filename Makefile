@@ -2,13 +2,13 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist rtl test crossings clean
+.PHONY: run build netlist layout picture rtl test crossings clean
 
 # A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
 run: build
 	signoff sim signoff/cicstep.toml conv_short --corner tt
 
-build: netlist rtl
+build: netlist layout rtl
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -18,6 +18,21 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
+
+# LAYOUT
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/integrator.gds
+
+build/layout/integrator.gds: layout/integrator.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	@test -s $@
+
+# The committed picture of the drawn core, made with KLayout's Python module
+picture: doc/integrator_layout.png
+
+doc/integrator_layout.png: build/layout/integrator.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
 
 # LOGIC
 RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
@@ -35,6 +50,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: build
 	tclsh tests/channel_post.test
+	tclsh tests/ratio.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # CROSSINGS
