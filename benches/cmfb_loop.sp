@@ -116,5 +116,6 @@ echo "pm_p2_deg = $&pm_p2_deg"
 echo "pm_deg = $&pm_deg"
 echo "crossover_p1_mhz = $&cross_p1_mhz"
 echo "crossover_p2_mhz = $&cross_p2_mhz"
+rusage time
 .endc
 .end

@@ -104,5 +104,6 @@ echo "kick_cm_fc = $&kick_cm_fc"
 meas tran iavg avg i(vdd) from=0.2u to=14.2u
 let idd_ua = -iavg * 1e6
 echo "idd_ua = $&idd_ua"
+rusage time
 .endc
 .end

@@ -64,5 +64,6 @@ if first_high > 0
 else
   echo "the comparator offset lies outside the ramp of -45 to +45 mV"
 end
+rusage time
 .endc
 .end

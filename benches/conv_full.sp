@@ -55,5 +55,6 @@ end
 
 * LEVEL AND DECISION EDGES
 source $ROOT/benches/edges.ctl
+rusage time
 .endc
 .end

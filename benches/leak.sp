@@ -90,5 +90,6 @@ let offset_uv = 1e6 * (sum_s - slope * sum_y) / count
 echo "loop_gain_db = $&gain_db"
 echo "summing_offset_uv = $&offset_uv"
 echo "leak_ppm = $&leak_ppm"
+rusage time
 .endc
 .end

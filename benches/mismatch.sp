@@ -62,5 +62,6 @@ echo "k = $&k"
 echo "k_error_pct = $&k_error_pct"
 echo "gain_error_pct = $&gain_error_pct"
 
+rusage time
 .endc
 .end

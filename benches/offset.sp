@@ -41,5 +41,6 @@ meas tran y_last find y at=13.45u
 let drift_per_cycle = (y_last - y_first) / 8
 let offset_mv = 1000 * 3 * drift_per_cycle * 273 / 256
 echo "offset_mv = $&offset_mv"
+rusage time
 .endc
 .end

@@ -165,5 +165,6 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "crossover_mhz = $&crossover_mhz"
 echo "crossover_sample_mhz = $&crossover_sample_mhz"
 echo "tau_ns = $&tau_ns"
+rusage time
 .endc
 .end

@@ -164,5 +164,6 @@ echo "ctl_margin_ns = $&margin"
 echo "bank_wrong_states = $&wrong"
 echo "edge_ns = $&edge"
 echo "idd_ua = $&idd"
+rusage time
 .endc
 .end

@@ -148,5 +148,6 @@ else
     echo "split_ff = $&split_ff"
   end
 end
+rusage time
 .endc
 .end

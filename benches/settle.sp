@@ -63,5 +63,6 @@ meas tran y_hold_start find y at=6.95u
 meas tran y_hold_end find y at=8.45u
 let hold_drift_pct_per_us = 100 * abs(y_hold_end - y_hold_start) / abs(y_end - y_start) / 1.5
 echo "hold_drift_pct_per_us = $&hold_drift_pct_per_us"
+rusage time
 .endc
 .end

@@ -119,5 +119,6 @@ while run < 2
   let run = run + 1
 end
 echo "settle_us = $&settle_us"
+rusage time
 .endc
 .end

@@ -35,5 +35,6 @@ tran 10n 25u 4u 100n
 meas tran i_average avg i(vsupply) from=5u to=25u
 let idd_ma = -1000 * i_average
 echo "idd_ma = $&idd_ma"
+rusage time
 .endc
 .end

@@ -22,28 +22,31 @@ vtm tm_source 0 {vdd}
 rtm tm_source tm 1k
 
 * K FROM THE CAPACITORS
-* Two more integrators with their switches held: the first passes a 100 mV step on its
-* reference pin through DAC1, the second through DAC2, each into a summing node held at
-* VCMI. The ratio of the two charges is K, with every junction and wire load of the netlist.
-vk_step k_step_source 0 pwl(0 1.2 1u 1.2 1.001u 1.3)
-rk_step k_step_source k_step 20
-vk_refn k_refn 0 0.4
+* Two more integrators with their switches held: the first passes a 100 mV step on each
+* reference pin, VREFP up and VREFN down, through DAC1, the second through DAC2, each into
+* summing nodes held at VCMI. The ratio of the differential charges is K, with every
+* junction and parasitic of the netlist. The two sides of the drawn array differ by a few
+* percent, so a single side would not give the K that the test mode measures.
+vk_stepp k_stepp_source 0 pwl(0 1.2 1u 1.2 1.001u 1.3)
+rk_stepp k_stepp_source k_stepp 20
+vk_stepn k_stepn_source 0 pwl(0 0.4 1u 0.4 1.001u 0.3)
+rk_stepn k_stepn_source k_stepn 20
 vk_cm k_cm 0 0.8
 vk_cmi k_cmi 0 0.5
 vk_sum1 k_sum1 0 0.5
 vk_sum1n k_sum1n 0 0.5
 vk_sum2 k_sum2 0 0.5
 vk_sum2n k_sum2n 0 0.5
-xk1 vdd 0 k_cm k_cm k_step k_refn k_cm k_cmi k_sum1 k_sum1n k_cm k_cm
+xk1 vdd 0 k_cm k_cm k_stepp k_stepn k_cm k_cmi k_sum1 k_sum1n k_cm k_cm
 + 0 vdd vdd 0 vdd 0 0 vdd 0 vdd vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd integrator
-xk2 vdd 0 k_cm k_cm k_step k_refn k_cm k_cmi k_sum2 k_sum2n k_cm k_cm
+xk2 vdd 0 k_cm k_cm k_stepp k_stepn k_cm k_cmi k_sum2 k_sum2n k_cm k_cm
 + 0 vdd vdd 0 vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd vdd 0 0 vdd 0 vdd integrator
 
 .option klu
 .control
 save v(vdd) v(done) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11)
 save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5)
-save i(vk_sum1) i(vk_sum2)
+save i(vk_sum1) i(vk_sum2) i(vk_sum1n) i(vk_sum2n)
 save v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
 tran 10n 134u 0 100n
 rusage trantime
@@ -51,8 +54,10 @@ echo "clock_cycles = 134"
 
 * K FROM THE CAPACITORS
 meas tran charge_dac1 integ i(vk_sum1) from=0.9u to=1.9u
+meas tran charge_dac1n integ i(vk_sum1n) from=0.9u to=1.9u
 meas tran charge_dac2 integ i(vk_sum2) from=0.9u to=1.9u
-let k_capacitors = charge_dac2 / charge_dac1
+meas tran charge_dac2n integ i(vk_sum2n) from=0.9u to=1.9u
+let k_capacitors = (charge_dac2 - charge_dac2n) / (charge_dac1 - charge_dac1n)
 echo "k_capacitors = $&k_capacitors"
 
 * COUNT
@@ -73,5 +78,6 @@ end
 
 * LEVEL AND DECISION EDGES
 source $ROOT/benches/edges.ctl
+rusage time
 .endc
 .end
