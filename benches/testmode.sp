@@ -48,7 +48,7 @@ save v(vdd) v(done) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) 
 save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5)
 save i(vk_sum1) i(vk_sum2) i(vk_sum1n) i(vk_sum2n)
 save v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
-tran 10n 134u 0 100n
+tran 10n 134u
 rusage trantime
 echo "clock_cycles = 134"
 

@@ -40,7 +40,68 @@ handover of a conversion are over.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic cells with the drawn integrator's extraction
+(every bench that contains the integrator simulates the extracted array, capacitance
+only), in RUN. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with the
+resistors and capacitors at their corner. A blank corner was not run, because its row is
+stated at typical.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| OTA DC gain (dB) | ≥ 66 | 76.2 | 75.2 | 74.6 | 75.4 | ota_ac |
+| OTA phase margin, p2 network | ≥ 60° | 78.8 | 79.9 | 79.6 | 78.1 | ota_ac |
+| OTA phase margin, p1 network | ≥ 45° | 74.3 | 72.5 | 74.2 | 74.0 | ota_ac |
+| OTA DC gain at 125 C, 1.62 V (dB, project row) | ≥ 66 | | | | 67.3 | ota_ac |
+| Common-mode loop phase margin, worse phase | ≥ 45° | 85.6 | 86.4 | 88.3 | 84.8 | cmfb_loop |
+| Start-up after a 100 µs and a 1 µs supply ramp, slower (µs) | ≤ 20 | 9 | 8 | 9 | 9 | startup |
+| Vr1 step error from 400 ns to the end of p2 (%) | ≤ 0.05 | 0.00011 | 0.000075 | 0.0049 | 0.000038 | settle |
+| Integrator leak per idle cycle (ppm, project row) | ≤ 420 | LEAKTT | LEAKSC | LEAKSH | LEAKFC | leak |
+| Short conversion error at ±0.6 V, zero input subtracted (mV) | ≤ 5 | 0 | 0 | 0 | 0 | conv_short |
+| the same, residue-corrected with nominal K (mV) | | 1.80 | 1.69 | 1.54 | 1.74 | conv_short |
+| Full conversion error at +0.45 V (mV) | ≤ 2 | 0 | | | | conv_full |
+| the same, residue-corrected with nominal K (mV) | | 0.21 | | | | conv_full |
+| Untrimmed input offset, mean ± 3σ of 30 samples (mV) | ±10 | -6.8 to 3.8 | | | | offset |
+| Supply current, VDD, step 1 at +0.3 V (mA) | ≤ 0.4 | 0.096 | | | | supply |
+| Result shift for a 100 mV VDD step (mV, stretch) | ≤ 2 | 0 | 0 | 0 | 0 | supply_step |
+| the same, residue-corrected with nominal K (mV) | | 2.10 | 0.03 | 0.03 | 1.53 | supply_step |
+| Test-mode count (L = 128) against L·K from the capacitors (counts) | ≤ 2 | TMCOUNT | | | | testmode |
+| K of 30 mismatch samples against 0.125 (%, project row) | ±20 | 2.5 to 3.1 | | | | mismatch |
+| Comparator offset, mean ± 3σ of 30 samples (mV, project row) | ±45 | -36.9 to 37.3 | | | | comparator_offset |
+| Non-overlap gap (ns) | ≥ 3 | 6.04 | 9.94 | 7.99 | 4.50 | phasegen |
+| Input-bank switch states against the latched enable, wrong | 0 | 0 | 0 | 0 | 0 | phasegen |
+| Wrong comparator decisions at ±1 mV | 0 | 0 | 0 | 0 | 0 | comparator |
+| Smallest time from p2d falling to a level or decision edge (ns) | | 3.90 | 6.12 | 4.70 | 3.30 | conv_short |
+| INL, model agreement, logic bench and flow rows | | not built yet | | | | signoff/pending |
+
+The drawn integrator has its own configuration, signoff/integrator.toml, which ends in
+SIGNOFF PASS: no DRC error in the kit's KLayout deck and Magic's rules, an LVS match of 76
+devices and 34 ports, and the charge_ratio row at every corner.
+
+| Integrator, extracted | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Cin against Cr1 charge, as the error at 0.6 V (mV) | ±2.5 | -0.003 | -0.003 | -0.002 | -0.003 |
+| K from the DAC2 and DAC1 charges | | 0.1231 | 0.1233 | 0.1230 | 0.1229 |
+
+The conversion inputs of the specification fall on code centres, so a row figure of 0 means
+that the channel returned the exact code. Beside them the benches print the
+residue-corrected result ((Qupper + K·Qlower)·Vr1 + 3·(outn − outp))/N, with the outputs
+read at the end of the last p2, which shows what the code hides. It uses the nominal
+K = 0.125, so with the drawn array's K of 0.123 it carries (0.125 − K)·Qlower·Vr1/N, about
+0.2 mV at Qlower = ±8, and twice that where two conversions of the same input end with
+opposite Qlower (supply_step at tt and ff_cold).
+
+Under mismatch (30 samples at tt) the Cin/Cr1 charge ratio of one array spreads with
+σ = 0.048% (0.29 mV at 0.6 V), and K by σ = 0.086% of its value. The kit draws
+σ(ΔC/C) = 0.47%·µm/√(W·L) for cap_mim_m3_1, 0.094% for a 5 × 5 µm unit. The comparator's
+offset has σ = 12.4 mV. It moves the decision level at the integrator output and reaches
+the input divided by N/3, about 0.15 mV a sigma at N = 256.
+
+The crossings of the specification's ranges are recorded in doc/crossings.rst. Every row
+holds there except settling at ff, 125 C, 1.62 V with low-resistance poly, where the OTA's
+output swing runs out (0.082%), which stands in signoff/pending.
+
+CPU
 
 ## Use
 
