@@ -96,15 +96,17 @@ that the part is not built yet. Its figures come from the schematic, in the CI r
      - The extracted integrator's row is the Cin/Cr1 charge-ratio error, from one input
        and one DAC1 transfer with the schematic OTA at every corner, held within the
        conv_short error budget, and its bench prints the extracted K.
-     - Not built yet: the integrator layout and its analog configuration stay in
-       signoff/pending with this row in their description.
+     - Row charge_ratio of signoff/integrator.toml on the extracted array: -0.003 to
+       -0.002 mV at every corner, with K from 0.1229 to 0.1233 (clean-clone CI run of
+       2026-12-21).
 
 Review of the first circuit
 ---------------------------
 
 A reading of the first circuit's netlists and decks, with two runs at ss_cold and ff_cold,
 found the cases below. Each is fixed, and the last column names the run that covers it.
-Figures are from the schematic unless the row says extracted, in the RUN.
+Figures come from the schematic cells with the extracted integrator, in the clean-clone CI
+run of 2026-12-21 at commit 9ec29f0, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +130,7 @@ Figures are from the schematic unless the row says extracted, in the RUN.
        sit on VCMI from power-up. The bench times the later of the bias current, the OTA
        current and the output common mode reaching 1% of final, from a 100 µs and a 1 µs
        ramp, and reports the slower.
-     - startup at every corner: STARTUP
+     - startup at every corner: 8 to 9 µs. The old bench read 0 to 4.5 µs.
    * - C2
      - The conversion inputs sit on code centres, so any analog error under half a step
        read 0.
@@ -137,7 +139,9 @@ Figures are from the schematic unless the row says extracted, in the RUN.
        ((Qupper + K·Qlower)·Vr1 + 3·(outn − outp))/N, with the outputs read at the end of
        the last p2, and its error. K is the nominal 0.125 there, so a K of 0.121 adds
        about 0.37 mV at Qlower = ±8.
-     - RESIDUE
+     - conv_short, conv_full and supply_step at their corners: residue-corrected errors
+       of 1.69 to 1.77 mV (conv_short), 0.21 mV (conv_full), and shifts of 0.05 to 2.10 mV
+       (supply_step, K term included)
    * - C3
      - The leak note counted the never-reset gate capacitance Cp and gave 1.4e-3 (case P2
        of the plan's review).
@@ -146,7 +150,7 @@ Figures are from the schematic unless the row says extracted, in the RUN.
        against the residue at the end of ten idle p2 of each sign and takes
        (C_switched/Ci)·slope. The decay itself lies below the transient's charge
        accuracy (doc/notes/leak-below-transient-accuracy.md).
-     - leak at every corner: LEAK
+     - project row leak at every corner: 124 to 158 ppm a cycle, loop gain 74.0 to 76.1 dB
    * - C4
      - A disabled input bank followed the pins, so a multiplexer step during step 2, the
        test mode or idle counted as charge. This is case P1 of the plan's own review.
@@ -155,14 +159,14 @@ Figures are from the schematic unless the row says extracted, in the RUN.
        p1 so that it cannot race the latch. conv_short changes its input inside step 2
        of the conversion before.
      - phasegen bank_wrong_states = 0 at every corner (row bank_isolation), conv_short at
-       every corner: CONVSHORT
+       every corner: exact codes, edge margin 4.0 to 6.6 ns
    * - C5
      - settle took its final value after a 2 µs hold, so the 0.022% at ss_hot was drift.
      - misread settle
      - The error is judged from 400 ns after the falling clock edge to the end of a real
        p2, against the value there, and the drift of a following held p2 is printed
        apart (hold_drift_pct_per_us).
-     - SETTLE
+     - settle at every corner: 0.000038 to 0.0049%, hold drift printed
    * - C6
      - ota_bias drew res_high_po at W = 1 µm, which the kit does not draw.
      - blocked layout
@@ -183,7 +187,8 @@ Figures are from the schematic unless the row says extracted, in the RUN.
      - Both instantiate the integrator cell with its switches held in each phase. The
        0 Ω links to the OTA gates then gave a wrong operating point, and were removed
        (doc/notes/zero-ohm-probe-resistors.md).
-     - ota_ac and cmfb_loop at every corner: LOOPS
+     - ota_ac and cmfb_loop at every corner: phase margins of 72.5 degrees (p1) and 78.1
+       degrees (p2) at worst, common-mode loop 84.8 degrees
    * - C9
      - The six sheets were written by a program, with no wire.
      - schematics not a usable source
@@ -211,7 +216,16 @@ Figures are from the schematic unless the row says extracted, in the RUN.
      - false figures
      - The mismatch and comparator offset decks run at reltol = 1e-6, where the nominal
        circuit gives 0.0007% and 0.1 mV.
-     - mismatch and comparator_offset, 30 samples at tt: MISMATCH
+     - mismatch and comparator_offset, 30 samples at tt: K within 2.5 to 3.1% of nominal,
+       comparator offset σ = 12.4 mV (project rows k_spread and comparator_offset)
+   * - C13
+     - With a 100 ns maximum step the test-mode deck showed the comparator's SR latch
+       flipping before p2d fell and before the comparator was clocked, with nothing
+       driving it.
+     - false DAC action in a bench
+     - The channel decks keep ngspice's default maximum step
+       (doc/notes/latch-flip-on-long-steps.md).
+     - every channel deck prints edge_margin_ns: 3.66 ns at worst
 
 Checked and found sound
 -----------------------

@@ -42,7 +42,9 @@ handover of a conversion are over.
 
 Every figure below comes from the schematic cells with the drawn integrator's extraction
 (every bench that contains the integrator simulates the extracted array, capacitance
-only), in RUN. The corners are tt (1.8 V, 27 C),
+only), in the clean-clone CI run of `.ci/run` on 2026-12-21 at commit 9ec29f0, which ended
+SIGNOFF OPEN for the channel, with every failure on the pending list, and SIGNOFF PASS for
+the integrator. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with the
 resistors and capacitors at their corner. A blank corner was not run, because its row is
 stated at typical.
@@ -56,22 +58,22 @@ stated at typical.
 | Common-mode loop phase margin, worse phase | ≥ 45° | 85.6 | 86.4 | 88.3 | 84.8 | cmfb_loop |
 | Start-up after a 100 µs and a 1 µs supply ramp, slower (µs) | ≤ 20 | 9 | 8 | 9 | 9 | startup |
 | Vr1 step error from 400 ns to the end of p2 (%) | ≤ 0.05 | 0.00011 | 0.000075 | 0.0049 | 0.000038 | settle |
-| Integrator leak per idle cycle (ppm, project row) | ≤ 420 | LEAKTT | LEAKSC | LEAKSH | LEAKFC | leak |
+| Integrator leak per idle cycle (ppm, project row) | ≤ 420 | 124 | 139 | 158 | 135 | leak |
 | Short conversion error at ±0.6 V, zero input subtracted (mV) | ≤ 5 | 0 | 0 | 0 | 0 | conv_short |
-| the same, residue-corrected with nominal K (mV) | | 1.80 | 1.69 | 1.54 | 1.74 | conv_short |
+| the same, residue-corrected with nominal K (mV) | | 1.77 | 1.69 | 1.74 | 1.72 | conv_short |
 | Full conversion error at +0.45 V (mV) | ≤ 2 | 0 | | | | conv_full |
 | the same, residue-corrected with nominal K (mV) | | 0.21 | | | | conv_full |
 | Untrimmed input offset, mean ± 3σ of 30 samples (mV) | ±10 | -6.8 to 3.8 | | | | offset |
 | Supply current, VDD, step 1 at +0.3 V (mA) | ≤ 0.4 | 0.096 | | | | supply |
 | Result shift for a 100 mV VDD step (mV, stretch) | ≤ 2 | 0 | 0 | 0 | 0 | supply_step |
-| the same, residue-corrected with nominal K (mV) | | 2.10 | 0.03 | 0.03 | 1.53 | supply_step |
-| Test-mode count (L = 128) against L·K from the capacitors (counts) | ≤ 2 | TMCOUNT | | | | testmode |
+| the same, residue-corrected with nominal K (mV) | | 2.10 | 2.01 | 0.05 | 1.53 | supply_step |
+| Test-mode count (L = 128) against L·K from the capacitors (counts) | ≤ 2 | 0.29 | | | | testmode |
 | K of 30 mismatch samples against 0.125 (%, project row) | ±20 | 2.5 to 3.1 | | | | mismatch |
 | Comparator offset, mean ± 3σ of 30 samples (mV, project row) | ±45 | -36.9 to 37.3 | | | | comparator_offset |
 | Non-overlap gap (ns) | ≥ 3 | 6.04 | 9.94 | 7.99 | 4.50 | phasegen |
 | Input-bank switch states against the latched enable, wrong | 0 | 0 | 0 | 0 | 0 | phasegen |
 | Wrong comparator decisions at ±1 mV | 0 | 0 | 0 | 0 | 0 | comparator |
-| Smallest time from p2d falling to a level or decision edge (ns) | | 3.90 | 6.12 | 4.70 | 3.30 | conv_short |
+| Smallest time from p2d falling to a level or decision edge, channel decks (ns) | | 3.66 | 6.08 | 4.70 | 3.71 | channel decks |
 | INL, model agreement, logic bench and flow rows | | not built yet | | | | signoff/pending |
 
 The drawn integrator has its own configuration, signoff/integrator.toml, which ends in
@@ -89,10 +91,15 @@ residue-corrected result ((Qupper + K·Qlower)·Vr1 + 3·(outn − outp))/N, wit
 read at the end of the last p2, which shows what the code hides. It uses the nominal
 K = 0.125, so with the drawn array's K of 0.123 it carries (0.125 − K)·Qlower·Vr1/N, about
 0.2 mV at Qlower = ±8, and twice that where two conversions of the same input end with
-opposite Qlower (supply_step at tt and ff_cold).
+opposite Qlower (supply_step at tt, ss_cold and ff_cold, where the stepped conversion
+ended in 49 and -8 against 47 and 8 without the step, the same code). The test mode counted
+16 against L·K = 15.71, with K = 0.1227 from the extracted capacitors.
 
-Under mismatch (30 samples at tt) the Cin/Cr1 charge ratio of one array spreads with
-σ = 0.048% (0.29 mV at 0.6 V), and K by σ = 0.086% of its value. The kit draws
+Under mismatch (30 samples at tt, extracted array) the Cin/Cr1 charge ratio spreads with
+σ = 0.065% (0.39 mV at 0.6 V), and K by σ = 0.14% of its value. The mismatch bench steps
+each pin and each reference alone, so its mean (-0.29%) carries bus coupling that the
+differential steps of the charge-ratio bench cancel (-0.0005%); only its spread is a
+mismatch figure. The kit draws
 σ(ΔC/C) = 0.47%·µm/√(W·L) for cap_mim_m3_1, 0.094% for a 5 × 5 µm unit. The comparator's
 offset has σ = 12.4 mV. It moves the decision level at the integrator output and reaches
 the input divided by N/3, about 0.15 mV a sigma at N = 256.
@@ -101,13 +108,44 @@ The crossings of the specification's ranges are recorded in doc/crossings.rst. E
 holds there except settling at ff, 125 C, 1.62 V with low-resistance poly, where the OTA's
 output swing runs out (0.082%), which stands in signoff/pending.
 
-CPU
+## CPU time
+
+The clean-clone CI run above took 33.4 minutes of wall time on eight cores and
+202.5 CPU-minutes (201.1 user, 1.4 system), 2.5 over the 200 that a two-core machine
+allows within CI's 120 minutes. The table gives ngspice's own analysis time summed over each
+bench's runs in that run, 197.3 minutes in all. The rest is netlisting, the layout build
+and extraction, and signoff.
+
+| Bench | Runs | CPU (s) |
+|---|---|---|
+| conv_short | 4 corners, 254 cycles each | 4618 |
+| supply_step | 4 corners, 170 cycles each | 3091 |
+| conv_full | tt, 278 cycles | 1162 |
+| offset | 30 samples at tt | 926 |
+| testmode | tt, 134 cycles | 830 |
+| settle | 4 corners | 280 |
+| comparator_offset | 30 samples at tt | 264 |
+| comparator | 4 corners | 249 |
+| phasegen | 4 corners | 235 |
+| supply | tt | 49 |
+| leak | 4 corners | 41 |
+| startup | 4 corners, two ramps each | 39 |
+| ratio (integrator configuration) | 4 corners | 28 |
+| mismatch | 30 samples at tt | 15 |
+| ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 10 |
+
+The channel benches cost 3.8 to 6.0 s of CPU per clock cycle depending on corner and load
+(conv_short at tt: 4.07 s). A maximum step of 100 ns saved 17% but let the solver flip the
+comparator's latch (doc/notes/latch-flip-on-long-steps.md), so the decks keep the default.
+Starting the block decks earlier also saved time but measured a channel still waking up, so
+their warm-up cycles stay. The test-mode deck folds into the model agreement bench of the
+next step, which gives back about 14 CPU-minutes.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the drawn core and the sequencer, and runs a typical short conversion of 0, +0.6 and -0.6 V on transistors at tt (about 12 CPU-minutes) |
+| `make` | builds the netlists, the drawn core and the sequencer, and runs a typical short conversion of 0, +0.6 and -0.6 V on transistors at tt (about 17 CPU-minutes) |
 | `make test` | builds everything and runs the whole check: the measurement tests and `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make picture` | redraws doc/integrator_layout.png from the GDS |
