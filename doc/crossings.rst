@@ -123,7 +123,7 @@ Failures and what was done
   row ota_gain_hot_low (the fast corner moved to 125 C and 1.62 V by its ``at`` key).
   ss_passives_low has no corner in the locked list, so it stays in this run.
 - At ff_hot_low and ss_passives_low, both hot at the low supply with low-resistance poly,
-  the OTA runs out of output swing. The DAC1 step reaches only two thirds of its size by
-  the end of p2, settle misses its limit at ff_hot_low, and the leak bench sees the loop
-  gain at a ±150 mV residue fall to 61 to 62 dB. These cases are not mended yet and stand
-  in signoff/pending (doc/notes/output-swing-hot-low-supply.md).
+  the DAC1 step reaches only two thirds of its size by the end of p2, settle misses its
+  limit at ff_hot_low, and the leak bench sees the loop gain at a ±150 mV residue fall to
+  61 to 62 dB. One attempt, a lower folding node, did not move it, so the cause is still
+  open. These cases stand in signoff/pending (doc/notes/short-step-hot-low-supply.md).

@@ -105,8 +105,9 @@ offset has σ = 12.4 mV. It moves the decision level at the integrator output an
 the input divided by N/3, about 0.15 mV a sigma at N = 256.
 
 The crossings of the specification's ranges are recorded in doc/crossings.rst. Every row
-holds there except settling at ff, 125 C, 1.62 V with low-resistance poly, where the OTA's
-output swing runs out (0.082%), which stands in signoff/pending.
+holds there except settling at ff, 125 C, 1.62 V with low-resistance poly (0.082%), where
+the DAC1 step falls a third short by the end of p2 for a cause not found yet. It stands
+in signoff/pending.
 
 ## CPU time
 
