@@ -111,36 +111,39 @@ in signoff/pending.
 
 ## CPU time
 
-The clean-clone CI run above took 33.4 minutes of wall time on eight cores and
-202.5 CPU-minutes (201.1 user, 1.4 system), 2.5 over the 200 that a two-core machine
-allows within CI's 120 minutes. The table gives ngspice's own analysis time summed over each
-bench's runs in that run, 197.3 minutes in all. The rest is netlisting, the layout build
-and extraction, and signoff.
+Two clean-clone runs of `.ci/run` on 2026-12-21 gave the same figures. The one at commit
+9ec29f0 took 33.4 minutes of wall time on eight cores and 202.5 CPU-minutes (201.1 user,
+1.4 system). The one at the final commit, whose changes since are documents and the wording
+of one project pending row, took 29.8 minutes and 189.3 CPU-minutes (188.0 user, 1.3
+system). The same work varied by 7% between the two, so the margin under the 200
+CPU-minutes that a two-core machine allows within CI's 120 minutes is thin. The table gives
+ngspice's own analysis time summed over each bench's runs in the second run, 183.5 minutes
+in all. The rest is netlisting, the layout build and extraction, and signoff.
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
-| conv_short | 4 corners, 254 cycles each | 4618 |
-| supply_step | 4 corners, 170 cycles each | 3091 |
-| conv_full | tt, 278 cycles | 1162 |
-| offset | 30 samples at tt | 926 |
-| testmode | tt, 134 cycles | 830 |
-| settle | 4 corners | 280 |
-| comparator_offset | 30 samples at tt | 264 |
-| comparator | 4 corners | 249 |
-| phasegen | 4 corners | 235 |
-| supply | tt | 49 |
-| leak | 4 corners | 41 |
-| startup | 4 corners, two ramps each | 39 |
-| ratio (integrator configuration) | 4 corners | 28 |
-| mismatch | 30 samples at tt | 15 |
-| ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 10 |
+| conv_short | 4 corners, 254 cycles each | 4410 |
+| supply_step | 4 corners, 170 cycles each | 2869 |
+| conv_full | tt, 278 cycles | 1120 |
+| offset | 30 samples at tt | 825 |
+| testmode | tt, 134 cycles | 683 |
+| settle | 4 corners | 291 |
+| comparator_offset | 30 samples at tt | 243 |
+| comparator | 4 corners | 196 |
+| phasegen | 4 corners | 181 |
+| supply | tt | 56 |
+| leak | 4 corners | 50 |
+| startup | 4 corners, two ramps each | 35 |
+| ratio (integrator configuration) | 4 corners | 24 |
+| mismatch | 30 samples at tt | 17 |
+| ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 11 |
 
-The channel benches cost 3.8 to 6.0 s of CPU per clock cycle depending on corner and load
-(conv_short at tt: 4.07 s). A maximum step of 100 ns saved 17% but let the solver flip the
+The channel benches cost 3.8 to 6 s of CPU per clock cycle depending on corner and load
+(conv_short at tt: 3.84 s). A maximum step of 100 ns saved 17% but let the solver flip the
 comparator's latch (doc/notes/latch-flip-on-long-steps.md), so the decks keep the default.
 Starting the block decks earlier also saved time but measured a channel still waking up, so
 their warm-up cycles stay. The test-mode deck folds into the model agreement bench of the
-next step, which gives back about 14 CPU-minutes.
+next step, which gives back about 11 CPU-minutes.
 
 ## Use
 
