@@ -12,6 +12,7 @@ edge there, but it sets the common-mode rejection, not the differential gain.
 
 Fix: the NMOS cascodes and their bias replica MN5 go to 8/1 µm together, so the folding
 node stays where RN puts it and Vdsat falls by about 50 mV. The gain is now 67.3 dB and
-67.9 dB at the two crossings and 74.6 to 76.2 dB at the sign-off corners, with the phase
-margins moving by less than 1.5 degrees. Widening the tail instead doubled its current,
+67.9 dB at the two crossings (make crossings, 2026-12-21) and 74.6 to 76.2 dB at the
+sign-off corners (clean-clone CI run of 2026-12-21), schematic cells with the extracted
+integrator, with the phase margins moving by less than 1.5 degrees. Widening the tail instead doubled its current,
 because it mirrors pbias, and railed the outputs.

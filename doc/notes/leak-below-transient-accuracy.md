@@ -13,4 +13,6 @@ Fix: the bench reads the summing-node error against the residue at the end of ea
 p2 instead, over ten cycles of each sign, and fits its slope. The switched capacitors take
 C_switched times that error from Ci every p2, so the leak is (C_switched/Ci) times the
 slope. At tt this gave 150 ppm per cycle and a loop gain of 74.5 dB, beside the OTA's DC
-gain of 75.3 dB from ota_ac.
+gain of 75.3 dB from ota_ac (signoff sim at tt, schematic integrator, before the NMOS
+cascodes were widened). The clean-clone CI run of 2026-12-21 gives 124 to 158 ppm over the
+four corners on the extracted integrator.

@@ -16,5 +16,6 @@ An earlier version of this note put the integrator leak at (Cin + Cr1 + C2 + Cp)
 about 1.4e-3. That was wrong. The gate capacitance Cp is never reset, so it scales the
 integrator's gain and drops out of the charge balance. The leak per cycle is close to
 C_switched/(A·Ci), with C_switched = Cin + Cr1 + C2 (4.75 units against Ci's 6). The leak
-bench measures it from the summing-node error of a preloaded residue: 150 ppm per cycle at
-tt on the schematic (signoff sim signoff/cicstep.toml leak --corner tt, 2026-12-21).
+bench measures it from the summing-node error of a preloaded residue: 124 ppm per cycle at
+tt and 158 ppm at ss_hot, schematic cells with the extracted integrator (clean-clone CI run
+of 2026-12-21).
