@@ -111,12 +111,14 @@ in signoff/pending.
 
 ## CPU time
 
-Two clean-clone runs of `.ci/run` on 2026-12-21 gave the same figures. The one at commit
+Three clean-clone runs of `.ci/run` on 2026-12-21 gave the same figures. The one at commit
 9ec29f0 took 33.4 minutes of wall time on eight cores and 202.5 CPU-minutes (201.1 user,
 1.4 system). The one at the final commit, whose changes since are documents and the wording
 of one project pending row, took 29.8 minutes and 189.3 CPU-minutes (188.0 user, 1.3
 system). The same work varied by 7% between the two, so the margin under the 200
-CPU-minutes that a two-core machine allows within CI's 120 minutes is thin. The table gives
+CPU-minutes that a two-core machine allows within CI's 120 minutes is thin. A third run, at commit 7515d77
+(notes and one row's reason text changed), gave the same figures in 26.5 minutes and
+165.6 CPU-minutes (164.5 user, 1.1 system). The table gives
 ngspice's own analysis time summed over each bench's runs in the second run, 183.5 minutes
 in all. The rest is netlisting, the layout build and extraction, and signoff.
 
