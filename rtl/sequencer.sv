@@ -6,6 +6,8 @@ module sequencer (
   input  logic               tm,
   input  logic               short,
   input  logic               d,
+  input  logic [11:0]        k_word,
+  input  logic               k_load,
   output logic               busy,
   output logic               done,
   output logic               inen,
@@ -15,7 +17,8 @@ module sequencer (
   output logic               dac2pol,
   output logic               rst,
   output logic signed [11:0] upper,
-  output logic signed [5:0]  lower
+  output logic signed [5:0]  lower,
+  output logic signed [21:0] result
 );
 
   typedef enum logic [2:0] {
@@ -130,6 +133,28 @@ module sequencer (
         default: ;
       endcase
     end
+  end
+
+  // K REGISTER AND CORRECTED RESULT
+  // The K word has no reset, so a calibration survives rst_n. A write shows the
+  // stored word on result for read-back until the next run ends.
+  logic        [11:0] k_reg;
+  logic signed [21:0] upper_wide, lower_wide, k_wide;
+
+  assign upper_wide = {{10{upper[11]}}, upper};
+  assign lower_wide = {{16{lower[5]}}, lower};
+  assign k_wide     = {10'd0, k_reg};
+
+  always_ff @(posedge clk)
+    if (k_load && !busy) k_reg <= k_word;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      result <= '0;
+    else if (k_load && !busy)
+      result <= {10'd0, k_word};
+    else if (state != IDLE && state_next == IDLE)
+      result <= (upper_wide <<< 12) + lower_wide * k_wide;
   end
 
 endmodule

@@ -9,6 +9,7 @@ module sequencer_cosim (
   logic               busy, done, inen, dac1en, dac2en, dac2fix, dac2pol, rst;
   logic signed [11:0] upper;
   logic signed [5:0]  lower;
+  logic signed [21:0] result;
 
   sequencer core (
     .clk     (from_spice[0]),
@@ -17,6 +18,8 @@ module sequencer_cosim (
     .tm      (from_spice[3]),
     .short   (from_spice[4]),
     .d       (from_spice[5]),
+    .k_word  (12'd512),     // K = 0.125; the channel decks read the counts
+    .k_load  (1'b0),
     .busy    (busy),
     .done    (done),
     .inen    (inen),
@@ -26,7 +29,8 @@ module sequencer_cosim (
     .dac2pol (dac2pol),
     .rst     (rst),
     .upper   (upper),
-    .lower   (lower)
+    .lower   (lower),
+    .result  (result)
   );
 
   // Bit order follows the bridge: index 0 is the first node of the list, and
