@@ -137,7 +137,8 @@ module sequencer (
 
   // K REGISTER AND CORRECTED RESULT
   // The K word has no reset, so a calibration survives rst_n. A write shows the
-  // stored word on result for read-back until the next run ends.
+  // stored word on result for read-back until the next run ends. The test mode's
+  // result leaves the word out, so that it is known before the first write.
   logic        [11:0] k_reg;
   logic signed [21:0] upper_wide, lower_wide, k_wide;
 
@@ -154,7 +155,7 @@ module sequencer (
     else if (k_load && !busy)
       result <= {10'd0, k_word};
     else if (state != IDLE && state_next == IDLE)
-      result <= (upper_wide <<< 12) + lower_wide * k_wide;
+      result <= test_mode ? upper_wide <<< 12 : (upper_wide <<< 12) + lower_wide * k_wide;
   end
 
 endmodule
