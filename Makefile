@@ -2,13 +2,13 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist layout picture rtl test crossings clean
+.PHONY: run build netlist layout picture rtl tester test crossings clean
 
 # A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
 run: build
 	signoff sim signoff/cicstep.toml conv_short --corner tt
 
-build: netlist layout rtl
+build: netlist layout rtl tester
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -44,6 +44,16 @@ build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -s sequencer_cosim -o $@ $(RTL)
 
+# TESTER
+# The tester procedure drives the model in vvp through a pipe.
+MODEL = model/cicstep_model.sv
+
+tester: build/tester/harness.vvp
+
+build/tester/harness.vvp: tester/harness.sv $(MODEL) rtl/sequencer.sv
+	@mkdir -p build/tester
+	iverilog -g2012 -Wall -Wno-timescale -s harness -o $@ $^
+
 # CHECKS
 # signoff run on every configuration; each ends SIGNOFF OPEN at best while rows are pending
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -51,6 +61,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: build
 	tclsh tests/channel_post.test
 	tclsh tests/ratio.test
+	tclsh tests/tester.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # CROSSINGS
