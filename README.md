@@ -147,6 +147,45 @@ Starting the block decks earlier also saved time but measured a channel still wa
 their warm-up cycles stay. The test-mode deck folds into the model agreement bench of the
 next step, which gives back about 11 CPU-minutes.
 
+## Production test
+
+The tester procedure, tester/tester.tcl, runs on every die and writes its K word. It
+resets the channel and runs the test mode with L = 1024 (L = 128 with `-quick`). The count
+on upper gives K = count/L, and the word is 4096·count/L rounded half up, so a K·4096
+exactly between two words takes the upper one. At L = 1024 and 128 the word is 4 or 32
+times the count, so no rounding takes place. The word is written with k_load and read
+back on result. Two full conversions follow, of 0 V and of +0.45 V, and their difference
+must match 0.45 V within the check tolerance. The zero conversion takes out the input
+offset, which may reach 10 mV untrimmed.
+
+Each conversion lies within half an output step, K·Vr1/N, of its input. The word may be
+off the die's K by dK = 2·(1 + K)/L + 1/8192, the count error of the two test-mode halves
+and half a word of rounding. That widens each half step by dK·Vr1/N and moves each result
+by up to M·dK·Vr1/N, so the tolerance is (2·K + 2·(M + 1)·dK)·Vr1/N: 1.03 mV at K = 0.125
+with L = 1024, and 2.66 mV with L = 128.
+
+| Check | The die fails when |
+|---|---|
+| reset | busy or done is high after rst_n |
+| run length | busy is low one edge before the end of a run, or done is low at its end |
+| count | it is odd or beyond ±L, its word needs more than 12 bits, or K lies outside 0.1 to 0.15 widened by 2.3 counts |
+| read-back | result differs from the written word |
+| conversion | result is not 4096·upper + word·lower, or the check misses its tolerance |
+| every read | the value is not binary of the pin's width, or holds x or z |
+
+The pins are reached through three procedures, `pins::drive`, `pins::clock` and
+`pins::sense`, with two back ends. The model back end runs build/tester/harness.vvp
+(tester/harness.sv around the model) behind a pipe, one command a line (`set PIN VALUE`,
+`clock N`, `read PIN`) with one reply a line (`ok`, `PIN BITS` or `error ...`). The record
+back end replays the reads of a die from a file, as pin and value pairs in read order, one
+step of the procedure a line, with `#` comment lines. tests/tester.test runs the procedure
+on the recorded dies in tests/cases/tester and on the model through Icarus.
+
+```
+tclsh tester/tester.tcl -model build/tester/harness.vvp +k=0.1
+tclsh tester/tester.tcl -quick -record tests/cases/tester/quick.txt
+```
+
 ## Use
 
 | Command | What it does |
@@ -172,6 +211,7 @@ that failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | spice/cicstep.spice | the channel, wiring the leaf cells and the level buffers |
 | spice/sequencer.spice | the sequencer inside ngspice (d_cosim with its bridges) |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
+| tester/ | the tester procedure, its pin access and the model harness |
 | benches/ | ngspice decks, one for each bench of the configurations |
 | signoff/ | the channel and integrator configurations, the locked limits copies and the pending list |
 | crossings/ | the configuration of the crossings run |
