@@ -30,6 +30,10 @@ xint vdd 0 vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn p1 p1b p2 p2b
 cloadp outp 0 25f
 cloadn outn 0 25f
 
+* OPERATING POINT OF THE COMMON-MODE LOOP
+* cmc has no DC path, so the outputs and cmc start where the loop settles (benches/fixture.spice)
+.ic v(outp)=0.8 v(outn)=0.8 v(cmc)=0.765
+
 * SWITCH CONTROLS
 * reset for cycles 0 to 4, the input bank in cycle 5, then idle; levels move in the gap
 * between p2 and the next p1, as phasegen's latches move them

@@ -7,7 +7,7 @@ reset, so the calibration survives rst_n, and the end of every run forms
 0, as it always is in the test mode, so the test-mode result of 4096·count never shows
 until a word has been written.
 
-Fix in the tester: the count is read on upper, and result is read only after the K word is
-written. The sequencer is unchanged. Forming the test-mode result as upper <<< 12 alone
-would remove the x, and a reset test that fails on any unknown output must write a K word
-before its first run.
+Fix: the sequencer now forms the test-mode result as upper <<< 12 alone (commit ef19aab),
+so the count is known on result before any word is written. The tester still reads the
+count on upper. A conversion before the first K write still gives an unknown result in
+simulation (an arbitrary word in silicon), so the K word must be written after power-up.
