@@ -2,13 +2,13 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist layout picture rtl tester test crossings clean
+.PHONY: run build netlist layout picture rtl model tester test crossings clean
 
 # A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
 run: build
 	signoff sim signoff/cicstep.toml conv_short --corner tt
 
-build: netlist layout rtl tester
+build: netlist layout rtl model tester
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -46,13 +46,28 @@ build/rtl/sequencer.vvp: $(RTL)
 
 # TESTER
 # The tester procedure drives the model in vvp through a pipe.
-MODEL = model/cicstep_model.sv
+MODEL = rtl/sequencer.sv model/cicstep_model.sv
 
 tester: build/tester/harness.vvp
 
-build/tester/harness.vvp: tester/harness.sv $(MODEL) rtl/sequencer.sv
+build/tester/harness.vvp: tester/harness.sv $(MODEL)
 	@mkdir -p build/tester
 	iverilog -g2012 -Wall -Wno-timescale -s harness -o $@ $^
+
+# MODEL
+model: build/model/agree.vvp build/model/inl
+
+build/model/agree.vvp: $(MODEL) model/agree_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -s agree_tb -o $@ $^
+
+# The INL search takes some 60,000 conversions at each corner, about 2 s a sweep when
+# compiled by Verilator against 70 s in Icarus.
+build/model/inl: $(MODEL) model/inl_tb.sv
+	@mkdir -p build/model
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module inl_tb \
+	  --Mdir build/model/inl.obj -o ../inl $^ > build/model/inl.log
+	@test -x $@
 
 # CHECKS
 # signoff run on every configuration; each ends SIGNOFF OPEN at best while rows are pending

@@ -1,4 +1,5 @@
 // Conversion and test-mode sequencer of the cicstep channel, with its two decision counters.
+`timescale 1ns / 1ps
 module sequencer (
   input  logic               clk,
   input  logic               rst_n,

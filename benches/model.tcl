@@ -1,0 +1,194 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh benches/model.tcl agree|inl, as a command bench of signoff/cicstep.toml
+
+set root [pwd]
+set bench [lindex $argv 0]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+  if {![info exists env($name)]} {
+    puts stderr "$name is not set: this script runs as a signoff command bench"
+    exit 1
+  }
+}
+set dir $env(SIGNOFF_DIR)
+set env(ROOT) $root
+
+# BLOCK DECKS
+# Each deck of benches/ runs as it is, behind the corner's header and cell netlist. The
+# netlist comes first, so the kit library's own copies of its standard cells are ignored.
+proc deck_figures {name} {
+  global root dir env
+  set source [open $root/benches/$name.sp]
+  set lines [split [read $source] \n]
+  close $source
+
+  set deck [open $dir/$name.sp w]
+  puts $deck [lindex $lines 0]
+  puts $deck ".include $env(SIGNOFF_HEADER)"
+  puts $deck ".include $env(SIGNOFF_NETLIST)"
+  foreach line [lrange $lines 1 end] {
+    if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+      set path [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $path]
+      if {[file pathtype $path] ne "absolute"} {set path $root/$path}
+      set line ".include $path"
+    }
+    puts $deck $line
+  }
+  close $deck
+
+  set init [open $dir/.spiceinit w]
+  puts $init "set num_threads=1"
+  close $init
+
+  set here [pwd]
+  cd $dir
+  set failed [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
+  cd $here
+  if {$failed} {
+    puts stderr "ngspice failed on $name; see $dir/$name.log"
+    exit 1
+  }
+
+  set figures [dict create]
+  set log [open $dir/$name.log]
+  foreach line [split [read $log] \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
+      dict set figures $key $value
+    }
+  }
+  close $log
+  puts "$name: ran $dir/$name.sp"
+  return $figures
+}
+
+proc figure {figures name key} {
+  if {![dict exists $figures $key]} {
+    puts stderr "$name printed no $key"
+    exit 1
+  }
+  return [dict get $figures $key]
+}
+
+# MODEL PARAMETERS
+# From the block runs of this corner: K and the input-to-DAC1 charge ratio from the drawn
+# array, gain in the p2 network, slew rate, time constant and reference from one transfer,
+# the leak a cycle, and the systematic offsets of the OTA and the comparator.
+proc block_parameters {} {
+  set ratio [deck_figures ratio]
+  set ota [deck_figures ota_ac]
+  set transfer [deck_figures transfer]
+  set leak [deck_figures leak]
+  set offset [deck_figures offset]
+  set comparator [deck_figures comparator_offset]
+
+  set parameters [dict create \
+    k         [figure $ratio ratio k] \
+    cin_cr1   [expr {1.0 + [figure $ratio ratio error_mv] / 600.0}] \
+    gain_db   [figure $ota ota_ac gain_db] \
+    slew_v_us [figure $transfer transfer slew_v_us] \
+    tau_ns    [figure $transfer transfer tau_ns] \
+    vr1       [figure $transfer transfer vr1_v] \
+    leak      [expr {1e-6 * [figure $leak leak leak_ppm]}] \
+    offset_mv [figure $offset offset offset_mv] \
+    offset_cmp_mv [figure $comparator comparator_offset comparator_offset_mv]]
+  dict for {key value} $parameters {
+    puts "parameter_$key = $value"
+  }
+  return $parameters
+}
+
+# The offset bench reports the drift of a cycle referred to the input, times 273/256.
+proc drift_uv {offset_mv} {
+  return [expr {1000.0 * $offset_mv * 256.0 / 273.0}]
+}
+
+proc plusargs {parameters} {
+  set args {}
+  foreach key {k cin_cr1 gain_db slew_v_us tau_ns vr1 leak offset_cmp_mv} {
+    lappend args "+$key=[dict get $parameters $key]"
+  }
+  return $args
+}
+
+proc model_figures {command} {
+  if {[catch {exec {*}$command 2>@1} output]} {
+    puts stderr "model run failed: $output"
+    exit 1
+  }
+  set figures [dict create]
+  foreach line [split $output \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
+      dict set figures $key $value
+    }
+  }
+  return $figures
+}
+
+# AGREEMENT
+# The transistor channel and the model run the same sequence. One lower-step quantum of
+# the combined result is 2 K Vr1 / N, because Qupper is odd and Qlower even.
+proc agree {} {
+  global root
+  set parameters [block_parameters]
+  set k [dict get $parameters k]
+  set model [model_figures [list vvp -n $root/build/model/agree.vvp {*}[plusargs $parameters] \
+    +drift_uv=[drift_uv [dict get $parameters offset_mv]]]]
+  set channel [deck_figures agree]
+  figure $channel agree runs_done
+
+  set worst 0.0
+  foreach side {negative positive} {
+    set upper_channel [figure $channel agree upper_$side]
+    set lower_channel [figure $channel agree lower_$side]
+    set upper_model [figure $model model upper_$side]
+    set lower_model [figure $model model lower_$side]
+    set steps [expr {abs(($upper_channel - $upper_model) + $k * ($lower_channel - $lower_model)) / (2.0 * $k)}]
+    puts "channel_${side}_mv = [expr {1000.0 * ($upper_channel + $k * $lower_channel) * 0.8 / 64}]"
+    puts "model_${side}_mv = [expr {1000.0 * ($upper_model + $k * $lower_model) * 0.8 / 64}]"
+    if {$steps > $worst} {set worst $steps}
+  }
+  set count_channel [figure $channel agree count]
+  set count_model [figure $model model count]
+  puts "count_channel = $count_channel"
+  puts "count_model = $count_model"
+  puts "count_capacitors = [expr {128.0 * $k}]"
+  puts "count_error = [expr {abs($count_channel - 128.0 * $k)}]"
+  puts "tm_counts = [expr {abs($count_channel - $count_model)}]"
+  puts "conv_lsb = $worst"
+}
+
+# INL
+# The model measures K in its own test mode and loads the K word, with the DAC2 ratio at
+# 0.8, 1.0 and 1.2 times the extracted one and the systematic offset moved by the 10 mV
+# allowed for mismatch either way. The figure is the worst INL against the best straight
+# line.
+proc inl {} {
+  global root
+  set parameters [block_parameters]
+  set k [dict get $parameters k]
+  set worst 0.0
+  foreach scale {0.8 1.0 1.2} {
+    foreach sign {1 -1} {
+      set offset [expr {[dict get $parameters offset_mv] + $sign * 10.0}]
+      dict set parameters k [expr {$scale * $k}]
+      set run [model_figures [list $root/build/model/inl {*}[plusargs $parameters] \
+        +drift_uv=[drift_uv $offset]]]
+      set fit [figure $run inl inl_fit_mv]
+      set name "k[expr {round(100 * $scale)}]_offset[expr {$sign > 0 ? "high" : "low"}]"
+      puts "k_word_$name = [figure $run inl k_word]"
+      puts "transitions_$name = [figure $run inl transitions]"
+      puts "inl_end_mv_$name = [figure $run inl inl_end_mv]"
+      puts "inl_fit_mv_$name = $fit"
+      if {$fit > $worst} {set worst $fit}
+    }
+  }
+  puts "inl_mv = $worst"
+}
+
+switch -- $bench {
+  agree {agree}
+  inl {inl}
+  default {
+    puts stderr "usage: tclsh benches/model.tcl agree|inl"
+    exit 1
+  }
+}
