@@ -2,11 +2,12 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist layout picture rtl model tester test crossings clean
+.PHONY: run build netlist layout picture rtl model tester test noise crossings clean
 
-# A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
+# Short conversions of 0, +0.6 and -0.6 V on transistors at tt, a line as each ends and a
+# table at the end
 run: build
-	signoff sim signoff/cicstep.toml conv_short --corner tt
+	tclsh tools/conversions.tcl tt
 
 build: netlist layout rtl model tester
 
@@ -78,6 +79,11 @@ test: build
 	tclsh tests/ratio.test
 	tclsh tests/tester.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# NOISE
+# An estimate from .noise at each corner, for the datasheet, outside CI
+noise: build
+	@for corner in tt ss_cold ss_hot ff_cold; do signoff sim signoff/cicstep.toml noise --corner $$corner | head -1; done
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.

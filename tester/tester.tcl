@@ -45,8 +45,6 @@ proc tester::run {testMode quick cycles} {
 }
 
 # K MEASUREMENT
-# The count is read on upper. result is not used here because it carries the
-# K register, which is unknown until the first write.
 proc tester::measureCount {quick} {
     set length [expr {$quick ? 128 : 1024}]
     run 1 $quick [expr {$length + 2}]
