@@ -3,34 +3,51 @@
 
 set root [pwd]
 set bench [lindex $argv 0]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-  if {![info exists env($name)]} {
-    puts stderr "$name is not set: this script runs as a signoff command bench"
-    exit 1
+if {[info script] eq $::argv0} {
+  foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)]} {
+      puts stderr "$name is not set: this script runs as a signoff command bench"
+      exit 1
+    }
   }
+  set dir $env(SIGNOFF_DIR)
+  set env(ROOT) $root
 }
-set dir $env(SIGNOFF_DIR)
-set env(ROOT) $root
 
 # BLOCK DECKS
 # Each deck of benches/ runs as it is, behind the corner's header and cell netlist. The
 # netlist comes first, so the kit library's own copies of its standard cells are ignored.
-proc deck_figures {name} {
-  global root dir env
-  set source [open $root/benches/$name.sp]
+# The project's own files are written in, with $ROOT in the sequencer's model line made
+# absolute, because ngspice expands it only in control commands.
+proc deck_lines {path} {
+  global root env
+  set source [open $path]
   set lines [split [read $source] \n]
   close $source
+  set out {}
+  foreach line $lines {
+    if {[regexp {^\.include\s+(\S+)$} $line -> included]} {
+      set included [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $included]
+      if {[file pathtype $included] ne "absolute"} {
+        lappend out "* $line"
+        lappend out {*}[deck_lines $root/$included]
+        continue
+      }
+      set line ".include $included"
+    }
+    lappend out [string map [list {$ROOT} $root] $line]
+  }
+  return $out
+}
 
+proc deck_figures {name} {
+  global root dir env
+  set lines [deck_lines $root/benches/$name.sp]
   set deck [open $dir/$name.sp w]
   puts $deck [lindex $lines 0]
   puts $deck ".include $env(SIGNOFF_HEADER)"
   puts $deck ".include $env(SIGNOFF_NETLIST)"
   foreach line [lrange $lines 1 end] {
-    if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
-      set path [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $path]
-      if {[file pathtype $path] ne "absolute"} {set path $root/$path}
-      set line ".include $path"
-    }
     puts $deck $line
   }
   close $deck
@@ -184,11 +201,15 @@ proc inl {} {
   puts "inl_mv = $worst"
 }
 
-switch -- $bench {
-  agree {agree}
-  inl {inl}
-  default {
-    puts stderr "usage: tclsh benches/model.tcl agree|inl"
-    exit 1
+# MAIN
+# Sourced from another script, the procedures are defined and nothing runs.
+if {[info script] eq $::argv0} {
+  switch -- $bench {
+    agree {agree}
+    inl {inl}
+    default {
+      puts stderr "usage: tclsh benches/model.tcl agree|inl"
+      exit 1
+    }
   }
 }

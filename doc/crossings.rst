@@ -95,24 +95,46 @@ Results
      - met, 0
      - met, 0
      - met, 0
-   * - settle, error (≤ 0.05 %)
+   * - settle, error (≤ 0.05 %), first run
      - **0.082, missed**
      - 0.0042
      - 0
      - 0.0071
      - 0.00011
-   * - settle, DAC1 step at the end of p2 (266 mV nominal)
+   * - settle, DAC1 step at the end of p2 (266 mV nominal), first run
      - **178.7**
      - 264.1
      - 266.5
      - **180.1**
      - 266.7
-   * - leak, per cycle (≤ 420 ppm) and loop gain at ±150 mV
+   * - leak, per cycle (≤ 420 ppm) and loop gain at ±150 mV, first run
      - **739, 60.6 dB**
      - 194, 72.2 dB
      - 117, 76.6 dB
      - **601, 62.4 dB**
      - 137, 75.3 dB
+   * - settle, error (≤ 0.05 %), rerun
+     - 0.000038
+     - 0.000038
+     - 0.000038
+     - 0.000076
+     - 0
+   * - settle, DAC1 step at the end of p2, rerun
+     - 265.5
+     - 266.3
+     - 266.7
+     - 263.2
+     - 266.6
+   * - leak, per cycle and loop gain at ±150 mV, rerun
+     - 382, 66.3 dB
+     - 199, 72.0 dB
+     - 117, 76.6 dB
+     - 400, 65.9 dB
+     - 136, 75.3 dB
+
+The reruns of settle and leak were made on the work tree at commit 0b2c112, where the decks
+start the output common mode at VCM (see below), with ``signoff sim crossings/crossings.toml``
+for each bench and corner.
 
 Failures and what was done
 --------------------------
@@ -123,7 +145,13 @@ Failures and what was done
   row ota_gain_hot_low (the fast corner moved to 125 C and 1.62 V by its ``at`` key).
   ss_passives_low has no corner in the locked list, so it stays in this run.
 - At ff_hot_low and ss_passives_low, both hot at the low supply with low-resistance poly,
-  the DAC1 step reaches only two thirds of its size by the end of p2, settle misses its
-  limit at ff_hot_low, and the leak bench sees the loop gain at a ±150 mV residue fall to
-  61 to 62 dB. One attempt, a lower folding node, did not move it, so the cause is still
-  open. These cases stand in signoff/pending (doc/notes/short-step-hot-low-supply.md).
+  the first run found the DAC1 step at two thirds of its size by the end of p2, settle
+  missing its limit at ff_hot_low, and a loop gain of 61 to 62 dB at a ±150 mV residue in
+  the leak bench. A lower folding node did not move it. The cause was the decks' start:
+  the operating point leaves the CMFB's cmc near ground and the outputs near the supply
+  (1.45 V at ff_hot_low, and 1.35 V at ss_hot in the settle deck of the sign-off corners),
+  and the switched-capacitor loop needs about 8 µs to recover, while the decks stepped at
+  5 µs. The decks now start the outputs at VCM and cmc at cmref by ``.ic``, and every
+  case holds in the rerun (doc/notes/common-mode-at-operating-point.md). The leak at the
+  two hot low-supply crossings is now 382 and 400 ppm, close to its 420 ppm row; the
+  OTA's DC gain there (67.3 and 67.9 dB) is the reason.

@@ -226,6 +226,16 @@ run of 2026-12-21 at commit 9ec29f0, unless a row names another run.
      - The channel decks keep ngspice's default maximum step
        (doc/notes/latch-flip-on-long-steps.md).
      - every channel deck prints edge_margin_ns: 3.66 ns at worst
+   * - C14
+     - The decks started from an operating point that leaves the CMFB's cmc near ground
+       and the outputs near the supply (1.35 V at ss_hot, 1.45 V at ff, 125 C, 1.62 V),
+       and the loop needs about 8 µs to recover. settle stepped at 5 µs, so its ss_hot
+       figure and the crossing's short DAC1 step (178.7 of 266 mV) measured an OTA near
+       its rail, as did the leak and offset decks.
+     - false figures at the hot corners
+     - The decks start the outputs at VCM and cmc at cmref by .ic
+       (doc/notes/common-mode-at-operating-point.md).
+     - settle and leak at every corner, and their crossings rerun (doc/crossings.rst)
 
 Checked and found sound
 -----------------------

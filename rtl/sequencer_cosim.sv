@@ -36,7 +36,7 @@ module sequencer_cosim (
   // PROGRESS
   // One line a run in the simulator's log, as the run ends
   always @(posedge done)
-    $display("run done at %0t ns: upper %0d, lower %0d", $time, upper, lower);
+    $display("run done at %0d ns: upper %0d, lower %0d", $time, upper, lower);
 
   // Bit order follows the bridge: index 0 is the first node of the list, and
   // each count goes out least significant bit first.

@@ -1,0 +1,180 @@
+# cicstep datasheet
+
+cicstep is one channel of a first-order two-step incremental delta-sigma ADC on SKY130
+(sky130A), made for a sensor-readout chip whose multiplexer scans bridge, photodiode and
+temperature inputs. It converts a ±0.7 V differential input against a 0.8 V differential
+reference Vr1 in 274 cycles of a 1 MHz clock, with an output step of 2·K·Vr1/N = 0.78 mV.
+It runs from 1.62 to 1.98 V and from -40 to 125 C.
+
+A conversion has two steps. Step 1 integrates the input for N = 256 cycles against DAC1
+(Vr1) and counts the comparator's decisions in Qupper. One handover cycle without input
+brings the residue inside ±Vr1. Step 2 converts that residue for M = 16 cycles against
+DAC2, whose step is K·Vr1 with K nominally 0.125, and counts Qlower. The input is then
+
+    Vin/Vr1 = (Qupper + K·Qlower)/N
+
+and the sequencer forms the corrected result 4096·Qupper + k_word·Qlower from the K word
+that the tester wrote, so Vin = result·Vr1/(4096·N). DAC2's small step comes from one
+unit capacitor behind a series split, and the parasitic on the split node moves K by a
+few percent (0.1229 to 0.1233 in the drawn array). A test mode measures K on the chip.
+
+## Block diagram
+
+```
+                vrefp vrefn            cmc         cclk
+                    |  |           +----------+      |
+ vinp --+     +-----v--v-----+     |   cmfb   |      |
+        +---->|  integrator  |     +--^----+--+      |
+ vinn --+     | Cin Cr1 DAC2 | sum    |    |    +----v-------+  d   +-------------+
+              | Ci, LVT TGs  |--->[ ota ]--+------>| comparator |--+-->|  sequencer  |--> upper, lower
+              |   (drawn)    |<--- outp, outn      +------------+  |   | K register  |--> result
+              +------^-------+                                     |   |             |--> busy, done
+                     | switch controls                             |   +------+------+
+              +------+-------+<------------------------------------+          |
+   clk ------>|   phasegen   |<------------ levels, sky130_fd_sc_hd buffers ---+
+              +--------------+
+
+   ota_bias: beta multiplier with start-up, VCM and VCMI taps across the references
+```
+
+| Block | Contents |
+|---|---|
+| integrator | input bank Cin (2 units a side), DAC1 Cr1 (2), DAC2 (1 switched behind 1 series and 2 shunt units), Ci (6), 5 × 5 µm cap_mim_m3_1 units in a common-centroid array with dummies, LVT transmission gates, drawn in Magic |
+| ota | fully differential folded cascode with a PMOS LVT input pair |
+| cmfb | switched-capacitor common-mode feedback |
+| ota_bias | beta multiplier with start-up in res_high_po, and the VCM (0.8 V) and VCMI (0.5 V) taps across the references |
+| comparator | StrongARM with a NAND SR latch, clocked by p1 |
+| phasegen | non-overlapping phases p1 and p2 with the bottom-plate copies p1d and p2d, and the switch controls from D and the sequencer's levels, in sky130_fd_sc_hd cells |
+| sequencer | the conversion and test-mode sequence, the two up-down counters and the K register (rtl/sequencer.sv) |
+
+## Pins
+
+| Pin | Dir | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vinp, vinn | in | differential input, ±0.7 V, common mode 0.8 ± 0.1 V |
+| vrefp, vrefn | in | reference, 1.2 V and 0.4 V (Vr1 = 0.8 V) |
+| clk | in | 1 MHz conversion clock; p1 while high, p2 while low |
+| rst_n | in | asynchronous reset, active low |
+| start | in | starts a conversion or a test-mode run, seen on a rising clock edge while idle |
+| tm | in | test mode, taken with start |
+| short | in | N = 64 and L = 128, taken with start |
+| k_word[11:0], k_load | in | K word, K = k_word/4096, written on a rising edge with k_load high while idle |
+| busy | out | high from the edge that takes start to the end of the run |
+| done | out | rises at the edge that ends a run and stays high until the next start |
+| upper[11:0] | out | Qupper, or the test-mode count (two's complement) |
+| lower[5:0] | out | Qlower (two's complement) |
+| result[21:0] | out | 4096·Qupper + k_word·Qlower after a conversion, 4096·count after a test-mode run, the written word after a k_load (two's complement) |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Input, differential | ±0.7 V |
+| Input common mode | 0.7 to 0.9 V |
+| Reference | vrefp 1.2 V, vrefn 0.4 V, each from a buffer of about 20 Ω with 20 pF |
+| Input source | about 200 Ω a side, settled within each p1 of step 1 |
+| Clock | 1 MHz, 50% duty cycle |
+
+## Conversion timing
+
+start is taken on a rising clock edge while the channel is idle. The sequencer changes its
+levels on the rising edge, and phasegen latches them while p1 is high, so each level acts
+from the following p2.
+
+| Cycles | Full | Short | What happens |
+|---|---|---|---|
+| reset | 1 | 1 | counters cleared, summing nodes tied to VCMI, outputs shorted |
+| step 1 | 256 | 64 | input sampled in p1, integrated with DAC1 in p2 |
+| handover | 1 | 1 | DAC1 alone |
+| step 2 | 16 | 16 | DAC2 alone |
+| total | 274 | 82 | done rises at the edge that ends the last cycle |
+
+The channel idles in reset between runs, so the residue of one conversion never reaches
+the next. The input bank is connected to the pins only in the p1 phases of step 1. Outside
+step 1 its bottom plates are off the pins and shorted together, so the input may change as
+soon as step 1 and the handover are over, for example during step 2 of the conversion
+before. It must have settled by the first p1 of the next step 1, one cycle after the edge
+that takes start.
+
+An input beyond ±0.7 V still converts as long as the loop stays bounded, up to about
+±Vr1·Cr1/Cin = ±0.8 V. Beyond that every decision of step 1 has one sign, Qupper stops at
++255 or -257 (the first decision after reset sees an empty integrator and counts down) and
+Qlower at ±16, so the result saturates and never wraps. For k_word = 512 the model stops at
++1,052,672 and -1,060,864 (+0.804 V and -0.809 V). The counters
+cannot overflow, because Qupper needs 10 bits with sign and has 12.
+
+## Test mode and K calibration
+
+With tm high, the input bank stays off and DAC2 is applied with a fixed polarity as the
+input while DAC1 feeds back by D. The sequencer runs L/2 cycles with DAC2 positive, resets
+the integrator for one cycle, and runs L/2 cycles with DAC2 negative while counting its
+decisions inverted, so the OTA offset cancels and the count is L·K within -2.25 to +1.75.
+A run takes L + 2 cycles, 1026 for L = 1024 and 130 for L = 128.
+
+The tester procedure (tester/tester.tcl) runs on every die:
+
+1. Reset the channel with rst_n.
+2. Run the test mode with L = 1024 (L = 128 in the quick mode) and read the count on upper.
+3. Form K = count/L and the word 4096·count/L, rounded half up; with L = 1024 the word is
+   four times the count. A count that is odd, beyond ±L, or gives a K outside 0.1 to 0.15
+   (with 2.3 counts of margin) rejects the die.
+4. Write the word with k_load and read it back on result.
+5. Convert 0 V and +0.45 V and check that the difference of the results matches 0.45 V
+   within (2·K + 2·(M + 1)·dK)·Vr1/N, 1.03 mV at L = 1024.
+
+The K register has no reset, so a calibration survives rst_n. It must be written once after
+power-up, because a conversion before the first write carries an arbitrary word.
+
+## Power-up and the references
+
+After the supply has reached its final value the bias and the output common mode settle
+within 9 µs (startup bench, every corner, from a 100 µs and a 1 µs ramp), while the
+channel idles in reset. Wait at least 10 µs before the first start.
+
+The VCM and VCMI tap string across the references draws about 12 µA from them, so behind
+a 20 Ω buffer Vr1 at the pins sits 0.39 to 0.56 mV low (transfer bench, vr1_v 0.79944 to
+0.79961 V at the four corners). That is a gain error of about 0.06% that the model carries
+in its reference.
+
+## Results
+
+RESULTS-TABLE
+
+## Mismatch
+
+Thirty fixed-seed mismatch samples at tt (schematic cells with the extracted array, CI run
+named under Results) give the following spreads.
+
+| Quantity | Figure |
+|---|---|
+| Cin/Cr1 charge ratio, σ | 0.065%, 0.39 mV at 0.6 V (a gain error of the untrimmed result) |
+| K against nominal, range of 30 samples | +2.5 to +3.1% (project row: within ±20%) |
+| K, σ of its value | 0.14% |
+| Untrimmed input offset, mean and 3σ | see the offset row |
+| Comparator offset, σ | 12.4 mV at the integrator output, about 0.15 mV at the input at N = 256 |
+
+The kit's cap_mim_m3_1 mismatch is 0.094% per 5 × 5 µm unit in these runs. The mismatch
+bench steps each pin and reference alone, so the mean of its Cin/Cr1 ratio (-0.29%) holds
+bus coupling that the differential charge-ratio bench cancels (-0.0005%), and only the
+spread is a mismatch figure. The K error of a die is removed by the test mode.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+noise below is an estimate from .noise (make noise, benches/noise.sp). The OTA's output
+noise in the integrating-phase network is integrated from 10 kHz to 10 GHz, referred to
+the input by Ci/Cin = 3, and added to eight kT/C events a cycle (Cin and Cr1, both sides,
+in both phases). A conversion averages N = 256 cycles.
+
+NOISE-TABLE
+
+The quantization noise of the output step, 0.78 mV/√12, is 225 µV rms. Flicker noise below
+10 kHz is left out of the estimate, and the incremental conversion's reset removes what it
+would carry over from one conversion to the next.
+
+## Plots
+
+PLOTS
