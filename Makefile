@@ -2,7 +2,7 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist layout picture rtl test crossings clean
+.PHONY: run build netlist layout picture rtl logic flow test crossings clean
 
 # A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
 run: build
@@ -44,6 +44,21 @@ build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -s sequencer_cosim -o $@ $(RTL)
 
+# The reset test and the bench around the model, run by benches/logic.tcl
+logic: build/logic/reset.vvp build/logic/bench.vvp
+
+build/logic/reset.vvp: benches/reset_tb.sv rtl/sequencer.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $^
+
+build/logic/bench.vvp: benches/logic_tb.sv model/cicstep_model.sv rtl/sequencer.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s logic_tb -o $@ $^
+
+# The stock OpenROAD flow on the sequencer, about 10 CPU minutes on two cores; signoff runs it as the flow bench
+flow:
+	tclsh flow/flow.tcl
+
 # CHECKS
 # signoff run on every configuration; each ends SIGNOFF OPEN at best while rows are pending
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -51,6 +66,8 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: build
 	tclsh tests/channel_post.test
 	tclsh tests/ratio.test
+	tclsh tests/logic.test
+	tclsh tests/flow.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # CROSSINGS

@@ -74,7 +74,7 @@ stated at typical.
 | Input-bank switch states against the latched enable, wrong | 0 | 0 | 0 | 0 | 0 | phasegen |
 | Wrong comparator decisions at ±1 mV | 0 | 0 | 0 | 0 | 0 | comparator |
 | Smallest time from p2d falling to a level or decision edge, channel decks (ns) | | 3.66 | 6.08 | 4.70 | 3.71 | channel decks |
-| INL, model agreement, logic bench and flow rows | | not built yet | | | | signoff/pending |
+| INL and model agreement rows | | not built yet | | | | signoff/pending |
 
 The drawn integrator has its own configuration, signoff/integrator.toml, which ends in
 SIGNOFF PASS: no DRC error in the kit's KLayout deck and Magic's rules, an LVS match of 76
@@ -109,6 +109,71 @@ holds there except settling at ff, 125 C, 1.62 V with low-resistance poly (0.082
 the DAC1 step falls a third short by the end of p2 for a cause not found yet. It stands
 in signoff/pending.
 
+## Logic
+
+The sequencer (rtl/sequencer.sv) is judged outside ngspice by one command bench, logic,
+and goes through the kit's stock OpenROAD flow in another, flow. Both have no corner of
+their own, so their rows are printed at tt.
+
+The reset test (benches/reset_tb.sv) starts the sequencer in Icarus with every register
+unknown, pulls rst_n low and then high with the other inputs held, and counts the output
+bits (48 in all) that are X or Z just after release and after eight idle cycles with d high
+and then low. It refuses to judge a sequencer whose outputs are already known before reset.
+tests/logic.test holds it to known answers on patched copies (done left out of reset gives
+1, upper left out gives 12).
+
+The logic bench (benches/logic_tb.sv) drives the real-number model and checks it against a
+first-order loop written in the bench from the conversion equations. It runs twice.
+
+- In the exact run the model is made ideal by plusargs (Vr1 = 1 V, Ci = Cr1, no leak, gain
+  loss, settling error, clipping or offset), so every charge is a multiple of 1/8 V and the
+  counts must equal the loop's. A conversion whose loop passes within 1 nV of the
+  comparator threshold, without landing on it, is held to the bound instead.
+- In the nominal run the model keeps its default block figures. Each conversion inside
+  ±Vr1 must meet the same bound with the specification's INL limit added, and each
+  test-mode count must lie within 2 of L·K.
+
+Every run in both checks its length (1 + N + 1 + 16 cycles, or 1 + L/2 + 1 + L/2), busy and
+done, result = 4096·upper + k_word·lower (4096·upper in test mode), and that result holds
+still while busy. The cases are conversions at 0, ±0.3, ±0.6, ±0.7 V and four irregular
+levels in both lengths, 0.75, 0.79, 0.9 and 1.5 V of either sign, the test mode in both
+lengths, start, k_load, tm and short moved while busy, an input that moves during step 2,
+back-to-back runs with start held high, K words of 600 and 4095, a K word kept through
+rst_n, and a reset in the middle of a run.
+
+| Check | Bound |
+|---|---|
+| counts, exact run | equal to the loop's |
+| conversion inside ±Vr1 | \|4096·N·Vin/Vr1 − (4096·upper + 512·lower)\| ≤ 512, plus 4096·N·0.8 mV/Vr1 (the specification's INL limit) in the nominal run |
+| test-mode count, nominal run | within 2 of L·K |
+| input past ±Vr1 | result within 2·4096 of ±(4096·(N + 1) + 16·k_word), with the sign of the input |
+
+An input between 0.7 V and Vr1 still converts within the bound. Past Vr1 the loop
+overloads, upper runs to ±(N + 1) (less 2 when the first decision, taken on a reset
+integrator, goes the other way) and lower to ±16, so the result saturates and never wraps.
+Every width holds that code (result ±1,118,192 at k_word = 4095 fits in 22 bits).
+
+The flow (flow/flow.tcl, with flow/config.mk and flow/sequencer.sdc) runs the kit's
+OpenROAD flow scripts on the sequencer alone for sky130hd, reading the RTL with read_slang,
+at 1 MHz with the pins and the comparator's decision settling 200 ns after the rising
+edge. It repairs and times two corners, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V,
+since the kit has no cell view at 1.62 or 1.98 V, with a 5% derate on both and a hold
+margin of 0.1 ns. flow/sta.tcl then times the routed database with its extracted
+parasitics at each corner, and the script adds the detailed router's last violation
+count to check_antennas' count. The flow's output stays in build/flow.
+
+The flow figures come from `signoff sim signoff/cicstep.toml flow --corner tt` on
+2026-12-21, on the commit that added flow/. The routed block has 7,717 µm² of core at 37%
+utilisation, and its setup slack is set by the 200 ns port budgets, not by the logic.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Unknown output bits after reset | 0 | waits for the model | logic |
+| Logic bench failures | 0 | waits for the model | logic |
+| Worst setup slack, slow and fast (ns) | ≥ 0 | 295.90 (slow), 299.00 (fast) | flow |
+| Worst hold slack, slow and fast (ns) | ≥ 0 | 0.852 (slow), 0.258 (fast) | flow |
+| Routing and antenna violations | 0 | 0 | flow |
+
 ## CPU time
 
 Three clean-clone runs of `.ci/run` on 2026-12-21 gave the same figures. The one at commit
@@ -140,6 +205,11 @@ in all. The rest is netlisting, the layout build and extraction, and signoff.
 | mismatch | 30 samples at tt | 17 |
 | ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 11 |
 
+The flow bench took 7.2 minutes of wall time and 11.0 CPU-minutes (10.6 user, 0.3
+system) on two cores in the run named under Logic, 5.6 of them in detailed routing and
+3.4 in the global-routing stage, nearly all in its repair pass over the 875 nets, which
+finds nothing to repair.
+
 The channel benches cost 3.8 to 6 s of CPU per clock cycle depending on corner and load
 (conv_short at tt: 3.84 s). A maximum step of 100 ns saved 17% but let the solver flip the
 comparator's latch (doc/notes/latch-flip-on-long-steps.md), so the decks keep the default.
@@ -155,11 +225,14 @@ next step, which gives back about 11 CPU-minutes.
 | `make test` | builds everything and runs the whole check: the measurement tests and `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make picture` | redraws doc/integrator_layout.png from the GDS |
+| `make logic` | builds the reset test and the logic bench for Icarus |
+| `make flow` | runs the sequencer through the OpenROAD flow and prints its slack and violations |
 
 The project needs these tools on the machine: `signoff` (the sign-off command), xschem,
 Magic, ngspice 45 with its XSPICE code models and the Icarus shim for d_cosim, Icarus
-Verilog, tclsh with tcltest, GNU make, KLayout's Python module (for `make picture` only),
-and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line
+Verilog, tclsh with tcltest, GNU make, GNU patch, Yosys with read_slang, OpenROAD and
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (for the flow's GDS merge, and its
+Python module for `make picture`), and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, signoff/pending, which `.ci/run` prints.
 
@@ -172,7 +245,8 @@ that failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | spice/cicstep.spice | the channel, wiring the leaf cells and the level buffers |
 | spice/sequencer.spice | the sequencer inside ngspice (d_cosim with its bridges) |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice decks, one for each bench of the configurations |
+| benches/ | ngspice decks, one for each bench of the configurations, and the logic benches with their runner |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints, run script and timing script |
 | signoff/ | the channel and integrator configurations, the locked limits copies and the pending list |
 | crossings/ | the configuration of the crossings run |
 | doc/ | design review table, crossings record, design notes and the layout picture |
