@@ -2,13 +2,13 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist layout picture rtl logic flow test crossings clean
+.PHONY: run build netlist layout picture rtl model tester logic flow test crossings clean
 
 # A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
 run: build
 	signoff sim signoff/cicstep.toml conv_short --corner tt
 
-build: netlist layout rtl
+build: netlist layout rtl model tester logic
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -44,6 +44,32 @@ build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -s sequencer_cosim -o $@ $(RTL)
 
+# TESTER
+# The tester procedure drives the model in vvp through a pipe.
+MODEL = rtl/sequencer.sv model/cicstep_model.sv
+
+tester: build/tester/harness.vvp
+
+build/tester/harness.vvp: tester/harness.sv $(MODEL)
+	@mkdir -p build/tester
+	iverilog -g2012 -Wall -Wno-timescale -s harness -o $@ $^
+
+# MODEL
+model: build/model/agree.vvp build/model/inl
+
+build/model/agree.vvp: $(MODEL) model/agree_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -s agree_tb -o $@ $^
+
+# The INL search takes some 60,000 conversions at each corner, about 2 s a sweep when
+# compiled by Verilator against 70 s in Icarus.
+build/model/inl: $(MODEL) model/inl_tb.sv
+	@mkdir -p build/model
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module inl_tb \
+	  --Mdir build/model/inl.obj -o ../inl $^ > build/model/inl.log
+	@test -x $@
+
+# LOGIC CHECKS
 # The reset test and the bench around the model, run by benches/logic.tcl
 logic: build/logic/reset.vvp build/logic/bench.vvp
 
@@ -51,7 +77,7 @@ build/logic/reset.vvp: benches/reset_tb.sv rtl/sequencer.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $^
 
-build/logic/bench.vvp: benches/logic_tb.sv model/cicstep_model.sv rtl/sequencer.sv
+build/logic/bench.vvp: benches/logic_tb.sv $(MODEL)
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -s logic_tb -o $@ $^
 
@@ -66,6 +92,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: build
 	tclsh tests/channel_post.test
 	tclsh tests/ratio.test
+	tclsh tests/tester.test
 	tclsh tests/logic.test
 	tclsh tests/flow.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
