@@ -309,7 +309,8 @@ module logic_tb;
     check("reset during a run", busy === 1'b0 && done === 1'b0, "still busy after reset");
     run("short 0.1 V after an aborted run", 0.1, 1'b1, 1'b0);
 
-    $display("%s run, cases: %0d", exact ? "exact" : "nominal", cases);
+    if (exact) $display("exact run, cases: %0d", cases);
+    else $display("nominal run, cases: %0d", cases);
     $display("failures: %0d", failures);
     $finish;
   end
