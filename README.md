@@ -120,14 +120,14 @@ unknown, pulls rst_n low and then high with the other inputs held, and counts th
 bits (48 in all) that are X or Z just after release and after eight idle cycles with d high
 and then low. It refuses to judge a sequencer whose outputs are already known before reset.
 tests/logic.test holds it to known answers on patched copies (done left out of reset gives
-1, upper left out gives 12).
+1, upper left out gives 12, counters initialised at power-up make it refuse).
 
 The logic bench (benches/logic_tb.sv) drives the real-number model and checks it against a
 first-order loop written in the bench from the conversion equations. It runs twice.
 
 - In the exact run the model is made ideal by plusargs (Vr1 = 1 V, Ci = Cr1, no leak, gain
-  loss, settling error, clipping or offset), so every charge is a multiple of 1/8 V and the
-  counts must equal the loop's. A conversion whose loop passes within 1 nV of the
+  loss, settling error, clipping or offset) and every input is scaled by Vr1/0.8 V. Every
+  reference charge is then a multiple of 1/8 V and the counts must equal the loop's. A conversion whose loop passes within 1 nV of the
   comparator threshold, without landing on it, is held to the bound instead.
 - In the nominal run the model keeps its default block figures. Each conversion inside
   ±Vr1 must meet the same bound with the specification's INL limit added, and each
@@ -136,8 +136,7 @@ first-order loop written in the bench from the conversion equations. It runs twi
 Every run in both checks its length (1 + N + 1 + 16 cycles, or 1 + L/2 + 1 + L/2), busy and
 done, result = 4096·upper + k_word·lower (4096·upper in test mode), and that result holds
 still while busy. The cases are conversions at 0, ±0.3, ±0.6, ±0.7 V and four irregular
-levels in both lengths, 0.75, 0.79, 0.9 and 1.5 V of either sign, the test mode in both
-lengths, start, k_load, tm and short moved while busy, an input that moves during step 2,
+levels in both lengths, ±0.75, 0.79, ±0.9 and ±1.5 V, the test mode in both lengths, start, k_load, tm and short moved while busy, an input that moves during step 2,
 back-to-back runs with start held high, K words of 600 and 4095, a K word kept through
 rst_n, and a reset in the middle of a run.
 
@@ -163,13 +162,19 @@ parasitics at each corner, and the script adds the detailed router's last violat
 count to check_antennas' count. The flow's output stays in build/flow.
 
 The flow figures come from `signoff sim signoff/cicstep.toml flow --corner tt` on
-2026-12-21, on the commit that added flow/. The routed block has 7,717 µm² of core at 37%
-utilisation, and its setup slack is set by the 200 ns port budgets, not by the logic.
+2026-12-21 with flow/ as at commit 59a63ba, and the logic figures from
+`signoff sim signoff/cicstep.toml logic --corner tt` after the model was merged. The
+routed block has 7,717 µm² of core at 37% utilisation, and its setup slack is set by the
+200 ns port budgets, not by the logic. The planted fault of the test mode (the second half
+counted without inversion) gave 10 failures, the five test-mode cases in each run, in its
+own run under `signoff run signoff/cicstep.toml --only faults`. That check's clean run of
+every spec row was stopped unfinished, because it is the whole spec, and the clean logic
+figures above stand in for it.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Unknown output bits after reset | 0 | waits for the model | logic |
-| Logic bench failures | 0 | waits for the model | logic |
+| Unknown output bits after reset (of 48) | 0 | 0 | logic |
+| Logic bench failures, exact and nominal runs of 44 cases | 0 | 0 | logic |
 | Worst setup slack, slow and fast (ns) | ≥ 0 | 295.90 (slow), 299.00 (fast) | flow |
 | Worst hold slack, slow and fast (ns) | ≥ 0 | 0.852 (slow), 0.258 (fast) | flow |
 | Routing and antenna violations | 0 | 0 | flow |
@@ -205,7 +210,8 @@ in all. The rest is netlisting, the layout build and extraction, and signoff.
 | mismatch | 30 samples at tt | 17 |
 | ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 11 |
 
-The flow bench took 7.2 minutes of wall time and 11.0 CPU-minutes (10.6 user, 0.3
+The logic bench took 2.1 s of wall time under `signoff sim` and 0.7 s of CPU in its own
+runs (the reset test 0.01 s, the exact and nominal runs 0.3 s each). The flow bench took 7.2 minutes of wall time and 11.0 CPU-minutes (10.6 user, 0.3
 system) on two cores in the run named under Logic, 5.6 of them in detailed routing and
 3.4 in the global-routing stage, nearly all in its repair pass over the 875 nets, which
 finds nothing to repair.
