@@ -162,9 +162,9 @@ parasitics at each corner, and the script adds the detailed router's last violat
 count to check_antennas' count. The flow's output stays in build/flow.
 
 The flow figures come from `signoff sim signoff/cicstep.toml flow --corner tt` on
-2026-12-21 with flow/ as at commit 59a63ba, and the logic figures from
-`signoff sim signoff/cicstep.toml logic --corner tt` after the model was merged. The
-routed block has 7,717 µm² of core at 37% utilisation, and its setup slack is set by the
+2026-12-21 with rtl/sequencer.sv and flow/ as at commit 6d40a1e, and the logic figures
+from `signoff sim signoff/cicstep.toml logic --corner tt` on the same files. The routed
+block has 7,736 µm² of core at 38% utilisation, and its setup slack is set by the
 200 ns port budgets, not by the logic. The planted fault of the test mode (the second half
 counted without inversion) gave 10 failures, the five test-mode cases in each run, in its
 own run under `signoff run signoff/cicstep.toml --only faults`. That check's clean run of
@@ -175,8 +175,8 @@ figures above stand in for it.
 |---|---|---|---|
 | Unknown output bits after reset (of 48) | 0 | 0 | logic |
 | Logic bench failures, exact and nominal runs of 44 cases | 0 | 0 | logic |
-| Worst setup slack, slow and fast (ns) | ≥ 0 | 295.90 (slow), 299.00 (fast) | flow |
-| Worst hold slack, slow and fast (ns) | ≥ 0 | 0.852 (slow), 0.258 (fast) | flow |
+| Worst setup slack, slow and fast (ns) | ≥ 0 | 295.24 (slow), 298.88 (fast) | flow |
+| Worst hold slack, slow and fast (ns) | ≥ 0 | 0.874 (slow), 0.265 (fast) | flow |
 | Routing and antenna violations | 0 | 0 | flow |
 
 ## CPU time
@@ -211,9 +211,9 @@ in all. The rest is netlisting, the layout build and extraction, and signoff.
 | ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 11 |
 
 The logic bench took 2.1 s of wall time under `signoff sim` and 0.7 s of CPU in its own
-runs (the reset test 0.01 s, the exact and nominal runs 0.3 s each). The flow bench took 7.2 minutes of wall time and 11.0 CPU-minutes (10.6 user, 0.3
-system) on two cores in the run named under Logic, 5.6 of them in detailed routing and
-3.4 in the global-routing stage, nearly all in its repair pass over the 875 nets, which
+runs (the reset test 0.01 s, the exact and nominal runs 0.3 s each). The flow bench took 6.9 minutes of wall time and 10.5 CPU-minutes (10.2 user, 0.3
+system) on two cores in the run named under Logic, 5.5 of them in detailed routing and
+3.1 in the global-routing stage, nearly all in its repair pass over the 875 nets, which
 finds nothing to repair.
 
 The channel benches cost 3.8 to 6 s of CPU per clock cycle depending on corner and load
