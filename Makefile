@@ -2,14 +2,14 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist layout picture rtl model tester test noise crossings clean
+.PHONY: run build netlist layout picture rtl model tester logic flow test noise crossings clean
 
 # Short conversions of 0, +0.6 and -0.6 V on transistors at tt, a line as each ends and a
 # table at the end
 run: build
 	tclsh tools/conversions.tcl tt
 
-build: netlist layout rtl model tester
+build: netlist layout rtl model tester logic
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -70,6 +70,22 @@ build/model/inl: $(MODEL) model/inl_tb.sv
 	  --Mdir build/model/inl.obj -o ../inl $^ > build/model/inl.log
 	@test -x $@
 
+# LOGIC CHECKS
+# The reset test and the bench around the model, run by benches/logic.tcl
+logic: build/logic/reset.vvp build/logic/bench.vvp
+
+build/logic/reset.vvp: benches/reset_tb.sv rtl/sequencer.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $^
+
+build/logic/bench.vvp: benches/logic_tb.sv $(MODEL)
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s logic_tb -o $@ $^
+
+# The stock OpenROAD flow on the sequencer, about 10 CPU minutes on two cores; signoff runs it as the flow bench
+flow:
+	tclsh flow/flow.tcl
+
 # CHECKS
 # signoff run on every configuration; each ends SIGNOFF OPEN at best while rows are pending
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -78,6 +94,8 @@ test: build
 	tclsh tests/channel_post.test
 	tclsh tests/ratio.test
 	tclsh tests/tester.test
+	tclsh tests/logic.test
+	tclsh tests/flow.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # NOISE
