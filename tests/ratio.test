@@ -71,4 +71,6 @@ test no-integrator {a deck without the integrator prints no figure} -body {
     figure [ratio 100 100 50 0 {^.*$}] error_mv
 } -result missing
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]
