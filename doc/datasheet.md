@@ -141,7 +141,8 @@ in its reference.
 
 ## Results
 
-RESULTS-TABLE
+<!-- BEGIN RESULTS -->
+<!-- END RESULTS -->
 
 ## Mismatch
 
