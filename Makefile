@@ -98,6 +98,16 @@ test: build
 	tclsh tests/flow.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
+# DATASHEET
+# After a whole signoff run of the channel: the curves and the results tables of
+# doc/datasheet.md. The plots need matplotlib (python3 -m pip install matplotlib).
+RUN ?= the signoff run of this work tree
+plots: build/model/inl
+	python3 tools/plots.py build/signoff/cicstep/spec
+
+datasheet: plots
+	tclsh tools/datasheet.tcl "$(RUN)"
+
 # NOISE
 # An estimate from .noise at each corner, for the datasheet, outside CI
 noise: build

@@ -165,6 +165,9 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "crossover_mhz = $&crossover_mhz"
 echo "crossover_sample_mhz = $&crossover_sample_mhz"
 echo "tau_ns = $&tau_ns"
+
+* LOOP GAIN CURVES, for the datasheet's plot
+wrdata loop_gain.txt loop2db loop2ph loop1db loop1ph
 rusage time
 .endc
 .end

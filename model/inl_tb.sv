@@ -97,8 +97,9 @@ module inl_tb;
   endtask
 
   // SEQUENCE
-  int count, word, code, code_next, monotonic_breaks;
+  int count, word, code, code_next, monotonic_breaks, dump_file;
   real level, step;
+  string dump;
 
   initial begin
     void'($value$plusargs("span=%f", span));
@@ -132,6 +133,12 @@ module inl_tb;
       $finish;
     end
     judge;
+    if ($value$plusargs("dump=%s", dump)) begin
+      dump_file = $fopen(dump, "w");
+      for (int i = 0; i < levels; i++)
+        $fdisplay(dump_file, "%.9f %0d %0d", level_at[i], code_below[i], code_above[i]);
+      $fclose(dump_file);
+    end
     $display("transitions = %0d", levels);
     $display("decreasing_steps = %0d", monotonic_breaks);
     $display("inl_fit_mv = %.6f", inl_fit_mv);
