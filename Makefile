@@ -2,7 +2,7 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist layout picture rtl model tester logic flow test noise crossings clean
+.PHONY: run build netlist layout picture rtl model tester logic flow test noise plots datasheet crossings clean
 
 # Short conversions of 0, +0.6 and -0.6 V on transistors at tt, a line as each ends and a
 # table at the end
