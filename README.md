@@ -109,6 +109,42 @@ holds there except settling at ff, 125 C, 1.62 V with low-resistance poly (0.082
 the DAC1 step falls a third short by the end of p2 for a cause not found yet. It stands
 in signoff/pending.
 
+## Model
+
+model/cicstep_model.sv is the channel in real numbers around the same rtl/sequencer.sv that
+runs in the transistor decks. Each p2 moves the cycle's charge, in units of DAC1 charge,
+
+    q = (Cin/Cr1)·(Vin + drift)·inen − D·Vr1·dac1en − D·K·Vr1·dac2en (± K·Vr1 in the test mode)
+
+into Ci, with the OTA's finite-gain loss 1/(A·β), the integrator's leak a cycle, slewing and
+then an exponential with the loop's time constant for the rest of p2, and the output
+clipped at the swing. The comparator fires at the start of p1 on the output that the last
+p2 left, with its offset. Its parameters are plusargs with nominal defaults.
+
+Two command benches of signoff/cicstep.toml, agree and inl (benches/model.tcl), first run
+the project's own block decks at the corner through signoff's header and cell netlist, and
+take the model's parameters from them and from nothing else.
+
+| Parameter | Block run |
+|---|---|
+| K, Cin/Cr1 | ratio, on the drawn array's extraction |
+| A | ota_ac, DC gain in the p2 network |
+| slew rate, time constant, Vr1 at the pins | transfer, one full-scale input charge in a real p2 |
+| leak a cycle | leak |
+| OTA offset drift a cycle | offset, without mismatch |
+| comparator offset | comparator_offset, without mismatch |
+
+agree then runs benches/agree.sp on transistors (short conversions of -0.6 and +0.6 V, then
+the short test mode) and the same sequence on the model in Icarus (model/agree_tb.sv), and
+prints the difference of the combined results in lower-step quanta 2·K·Vr1/N and the
+difference of the counts, with the count against L·K from the capacitors. inl runs the
+model compiled by Verilator (model/inl_tb.sv): its own test mode with L = 1024, the K word
+written back, then every code transition over ±0.7 V found by bisection to 1/32 of a step.
+It does so with the DAC2 ratio at 0.8, 1.0 and 1.2 times the extracted K and the
+systematic offset moved by ±10 mV, and prints the worst INL against the best straight line
+(the end-point INL is printed beside it). The search takes some 10,000 conversions a run,
+2 s in Verilator against about 70 s in Icarus.
+
 ## Logic
 
 The sequencer (rtl/sequencer.sv) is judged outside ngspice by one command bench, logic,
