@@ -170,7 +170,16 @@ noise in the integrating-phase network is integrated from 10 kHz to 10 GHz, refe
 the input by Ci/Cin = 3, and added to eight kT/C events a cycle (Cin and Cr1, both sides,
 in both phases). A conversion averages N = 256 cycles.
 
-NOISE-TABLE
+| Corner | OTA output noise in p2 (µV rms) | kT/C a cycle at the input (µV rms) | Input-referred a cycle (µV rms) | A conversion, N = 256 (µV rms) |
+|---|---|---|---|---|
+| tt | 635 | 547 | 1983 | 124 |
+| ss_cold | 481 | 482 | 1522 | 95 |
+| ss_hot | 687 | 629 | 2155 | 135 |
+| ff_cold | 601 | 482 | 1867 | 117 |
+
+These figures come from `make noise` on 2026-12-21 at commit acf5e05 (schematic cells with
+the drawn integrator's extraction). They take the OTA's noise at the output as if it all
+stayed in Ci, which overstates it.
 
 The quantization noise of the output step, 0.78 mV/√12, is 225 µV rms. Flicker noise below
 10 kHz is left out of the estimate, and the incremental conversion's reset removes what it
