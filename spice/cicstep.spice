@@ -19,12 +19,13 @@ xphase vdd vss clk d db inen_i dac1en_i dac2en_i dac2fix_i dac2pol_i rst_i
 + rsw rswb cclk phasegen
 
 * SEQUENCER INTERFACE
-xbuf_inen inen vss vss vdd vdd inen_i sky130_fd_sc_hd__buf_2
-xbuf_dac1en dac1en vss vss vdd vdd dac1en_i sky130_fd_sc_hd__buf_2
-xbuf_dac2en dac2en vss vss vdd vdd dac2en_i sky130_fd_sc_hd__buf_2
-xbuf_dac2fix dac2fix vss vss vdd vdd dac2fix_i sky130_fd_sc_hd__buf_2
-xbuf_dac2pol dac2pol vss vss vdd vdd dac2pol_i sky130_fd_sc_hd__buf_2
-xbuf_rst rst vss vss vdd vdd rst_i sky130_fd_sc_hd__buf_2
-xbuf_d d vss vss vdd vdd dout sky130_fd_sc_hd__buf_2
+* Each level drives one latch input and dout one sequencer input, so the smallest buffer will do.
+xbuf_inen inen vss vss vdd vdd inen_i sky130_fd_sc_hd__buf_1
+xbuf_dac1en dac1en vss vss vdd vdd dac1en_i sky130_fd_sc_hd__buf_1
+xbuf_dac2en dac2en vss vss vdd vdd dac2en_i sky130_fd_sc_hd__buf_1
+xbuf_dac2fix dac2fix vss vss vdd vdd dac2fix_i sky130_fd_sc_hd__buf_1
+xbuf_dac2pol dac2pol vss vss vdd vdd dac2pol_i sky130_fd_sc_hd__buf_1
+xbuf_rst rst vss vss vdd vdd rst_i sky130_fd_sc_hd__buf_1
+xbuf_d d vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
 
 .ends cicstep

@@ -31,7 +31,7 @@ N 480 0 560 0 {lab=a2}
 N 300 230 400 230 {lab=a2r}
 N 620 220 700 220 {lab=p1d}
 N 700 280 800 280 {lab=p1dr}
-N 160 680 240 680 {lab=ck}
+N 160 680 240 680 {lab=clk}
 N 360 700 400 700 {lab=b1}
 N 480 700 560 700 {lab=b2}
 N 300 930 400 930 {lab=b2r}
@@ -173,9 +173,7 @@ C {lab_pin.sym} 620 220 0 1 {name=l13 lab=p1d}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 310 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 340 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 800 280 0 1 {name=l15 lab=p1dr}
-C {sky130_stdcells/inv_1.sym} 120 680 0 0 {name=xclk2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 80 680 0 0 {name=l16 lab=ckb}
-C {lab_pin.sym} 160 680 0 1 {name=l132 lab=ck}
+C {lab_pin.sym} 160 680 0 0 {name=l132 lab=clk}
 C {sky130_stdcells/nor2_1.sym} 300 700 0 0 {name=xnor2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 240 720 0 0 {name=l17 lab=p1dr}
 C {lab_pin.sym} 360 700 0 1 {name=l18 lab=b1}
