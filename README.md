@@ -122,29 +122,36 @@ CPU-minutes that a two-core machine allows within CI's 120 minutes is thin. A th
 ngspice's own analysis time summed over each bench's runs in the second run, 183.5 minutes
 in all. The rest is netlisting, the layout build and extraction, and signoff.
 
-| Bench | Runs | CPU (s) |
-|---|---|---|
-| conv_short | 4 corners, 254 cycles each | 4410 |
-| supply_step | 4 corners, 170 cycles each | 2869 |
-| conv_full | tt, 278 cycles | 1120 |
-| offset | 30 samples at tt | 825 |
-| testmode | tt, 134 cycles | 683 |
-| settle | 4 corners | 291 |
-| comparator_offset | 30 samples at tt | 243 |
-| comparator | 4 corners | 196 |
-| phasegen | 4 corners | 181 |
-| supply | tt | 56 |
-| leak | 4 corners | 50 |
-| startup | 4 corners, two ramps each | 35 |
-| ratio (integrator configuration) | 4 corners | 24 |
-| mismatch | 30 samples at tt | 17 |
-| ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 11 |
+| Bench | Runs | CPU (s) | Work tree, commit 6a7532c (s) |
+|---|---|---|---|
+| conv_short | 4 corners, 254 cycles each | 4410 | tt 1079, ss_hot 1037 |
+| supply_step | 4 corners, 170 cycles each | 2869 | |
+| conv_full | tt, 278 cycles | 1120 | |
+| offset | 30 samples at tt | 825 | |
+| testmode | tt, 134 cycles | 683 | 683 |
+| settle | 4 corners | 291 | ss_hot 59 |
+| comparator_offset | 30 samples at tt | 243 | |
+| comparator | 4 corners | 196 | |
+| phasegen | 4 corners | 181 | 235 |
+| supply | tt | 56 | |
+| leak | 4 corners | 50 | |
+| startup | 4 corners, two ramps each | 35 | |
+| ratio (integrator configuration) | 4 corners | 24 | |
+| mismatch | 30 samples at tt | 17 | |
+| ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 11 | |
 
 The channel benches cost 3.8 to 6 s of CPU per clock cycle depending on corner and load
-(conv_short at tt: 3.84 s). A maximum step of 100 ns saved 17% but let the solver flip the
-comparator's latch (doc/notes/latch-flip-on-long-steps.md), so the decks keep the default.
-Starting the block decks earlier also saved time but measured a channel still waking up, so
-their warm-up cycles stay. The test-mode deck folds into the model agreement bench of the
+(conv_short at tt: 3.84 s). The last column comes from single `signoff sim` runs in the
+work tree on 2026-12-21, after the p2 NOR was fed from the clock pin and the level buffers
+became buf_1. Those runs shared the machine with other jobs, and the same deck varied by up
+to 20% from run to run, so only runs started together compare. Run that way, the full
+conv_short deck at tt took 4.44 s a cycle against 4.70 s for the unchanged channel (6%), and
+20-cycle copies of it saved 9% at tt and 7% at ss_hot. phasegen's kit cells are more than
+half of the cost, and the rest of the record is in doc/notes/channel-cpu-per-cycle.md.
+A maximum step of 100 ns saved 17% but let the solver flip the comparator's latch
+(doc/notes/latch-flip-on-long-steps.md), so the decks keep the default. Starting the block
+decks earlier also saved time but measured a channel still waking up, so their warm-up
+cycles stay. The test-mode deck folds into the model agreement bench of the
 next step, which gives back about 11 CPU-minutes.
 
 ## Use

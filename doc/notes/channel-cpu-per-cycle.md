@@ -1,0 +1,110 @@
+# CPU time per clock cycle of the channel decks
+
+The channel decks cost 3.8 to 6 s of CPU a clock cycle, and the whole CI run came close
+to its 200 CPU-minute budget. We looked for a cut of 30% that keeps every device and every
+tolerance of the simulation. We reached 6 to 9%.
+
+## How it was measured
+
+Every try ran a private copy of conv_short that stops at 20.2 µs (power-on reset, idle and
+17 cycles of step 1 at zero input), built from the same cells as `signoff sim` (schematic
+cells, extracted integrator). The runs were made in the work tree on 2026-12-21, one
+thread each, with jobs of other work trees on the same machine. The same deck took from
+78.8 to 97.4 s of transient analysis from one run to the next, and 5% apart in two runs
+started together. A change was therefore judged on a pair of runs started together, and
+on ngspice's counts of Newton iterations and time points, which do not depend on the load.
+
+The unchanged channel at tt took 32446 iterations for 6057 accepted and 1623 rejected time
+points, on 1980 equations. Device loading took 75% of the analysis time and the
+factorization 11%.
+
+- About 100 accepted points a cycle come from the 10 ns step cap between the clock edges,
+  at about 3 iterations each (18% of the iterations). The rest fall in the 15 ns after
+  each clock edge, where the phase generator's cascade, the comparator and the switches
+  settle one after another.
+- Every Newton failure would have shown up as a change with `itl4 = 40`. Nothing changed,
+  so every rejected point is a truncation-error rejection.
+- The channel has 360 transistors: phasegen 182, level buffers 42, integrator 48, bias 28,
+  comparator 27, CMFB 20 and OTA 13. A second phasegen on the same inputs with open
+  outputs added 1.35 ms of loading to each iteration, against 2.14 ms for the whole
+  channel. phasegen alone is therefore more than half of the CPU time.
+- Replacing the sequencer and its bridges by fixed levels cut the iterations by 2% only.
+  The bridges and d_cosim cost little.
+
+## Tries
+
+| Try | Iterations | CPU a cycle (s), try against the base run started with it | Kept |
+|---|---|---|---|
+| none (base, five runs at tt) | 32446 | 3.90 to 4.82 | |
+| count bits taken off the output bridge | 31697 (-2.3%) | 5.21, not paired | no |
+| `.option itl4=40` | 32446 | 4.30, no change in any count | no |
+| `.option trtol=7` | 32446 | 4.35, no change in any count | no |
+| `set xtrtol=7` | 17025 (-48%) | 2.61, not paired | no |
+| `.option bypass=1` | 32516 | 3.44 against 4.06 | no |
+| no ck inverter, p1b and p2b driven from a1 and b1 | 31407 (-3.2%) | 4.95, not paired | no |
+| level buffers buf_1 instead of buf_2 | 32019 (-1.3%) | 4.77, not paired | yes |
+| no ck inverter and buf_1, tt | 31408 (-3.2%) | 3.87 against 4.25 (-8.9%) | yes |
+| no ck inverter and buf_1, ss_hot | 30092 (-0.9%) | 4.81 against 5.19 (-7.4%) | yes |
+| count bits held at 0 until done (wrapper copy), with the kept change | 31344 (-0.2%) | 3.96 against 4.09 | no |
+| kept change, whole conv_short deck at tt (254 cycles) | | 4.44 against 4.70 (-5.7%) | yes |
+
+The CPU a cycle is the transient analysis time over the 20.2 µs of the run. The last row
+reran the decks that `signoff sim` had composed for the old and the new channel.
+
+Notes on the tries that were not kept:
+
+- ngspice sets trtol to 1 as soon as the deck holds an XSPICE device, whatever the option
+  says. `set xtrtol=7` lifts that and saved 40%, but it is the default error control that
+  crossed a whole latch opening in one step and hid the ins glitch
+  (ins-latch-race.md). The integrator state after 17 cycles moved by 0.2 mV.
+- With bypass, ngspice skips devices whose voltages barely moved. The integrator output
+  after 17 cycles changed sign, so at least one decision changed.
+- Driving p1b from a1 makes p1b lead p1 instead of lag it, which moves the charge that
+  the switches inject. The integrator state moved by 0.7 mV and the time points rose by
+  3%.
+- Holding the count bits until done leaves the readings unchanged but saved nothing
+  measurable, so the wrapper stays as it is.
+
+## Figures after the change
+
+These come from `signoff sim` runs in the work tree on 2026-12-21 at commit 6a7532c
+(schematic cells, extracted integrator). The old conv_short figures at tt come from a rerun
+of the deck that `signoff sim` had composed for the unchanged channel, the other old
+figures from the README (clean-clone CI run at commit 9ec29f0).
+
+| Bench, corner | Figure | Before | After |
+|---|---|---|---|
+| phasegen, tt | non-overlap gap (ns) | 6.04 | 6.05 |
+| phasegen, ss_cold | non-overlap gap (ns) | 9.94 | 9.96 |
+| phasegen, ss_hot | non-overlap gap (ns) | 7.99 | 7.96 |
+| phasegen, ff_cold | non-overlap gap (ns) | 4.50 | 4.53 |
+| phasegen, every corner | input-bank states against the latched enable, wrong | 0 | 0 |
+| conv_short, tt | error at ±0.6 V (mV) | 0 | 0 |
+| conv_short, tt | the same, residue-corrected (mV) | 1.774 | 1.749 |
+| conv_short, tt | edge margin (ns) | 3.99 | 3.74 |
+| conv_short, ss_hot | error at ±0.6 V (mV) | 0 | 0 |
+| conv_short, ss_hot | the same, residue-corrected (mV) | 1.74 | 1.57 |
+| conv_short, ss_hot | edge margin (ns) | 4.70 | 4.95 |
+| settle, ss_hot | Vr1 step error (%) | 0.0049 | 0.0049 |
+| testmode, tt | count against L·K (counts) | 0.29 | 0.29 |
+
+At tt the codes were the same as before (zero input -1 and 8, +0.6 V 49 and -8, -0.6 V -49
+and 8). At ss_hot the zero-input conversion ended in 1 and -8, where tt ended in -1 and 8. At
+the nominal K both endings are zero, but with the drawn array's K of 0.123 they differ by about 0.4 mV in
+the residue-corrected figure, so the move at ss_hot may come from the ending alone. The
+README does not record the endings of the old run. The test-mode deck printed an edge
+margin of 3.84 ns.
+
+## What was kept
+
+- The p2 NOR takes clk itself. The second clock inverter only delayed its input, and the
+  gap is set by the RC delays, so it stays within 0.03 ns at every corner.
+- The seven level buffers are buf_1. Each drives a single latch input, or dout the
+  sequencer's input.
+
+The rest of phasegen is as lean as the kit's cells allow for the same logic. Each of the
+six level latches is a mux2i and an inverter (no kit latch is smaller), each switch
+control pair is one gate and one inverter, and the core has two NORs, two NANDs, four
+inverters and five drivers. A fifth of the iterations come from the step cap between the
+edges, and the cost of the rest follows the number of transistors. Reaching 30% would take a cheaper phase
+generator model or looser time-step control, and we have used neither.
