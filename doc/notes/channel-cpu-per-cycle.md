@@ -95,6 +95,10 @@ the residue-corrected figure, so the move at ss_hot may come from the ending alo
 README does not record the endings of the old run. The test-mode deck printed an edge
 margin of 3.84 ns.
 
+The edge margins before and after both measure a latch that the solver flips early in the
+gap (latch-flip-in-the-gap.md), so their change says nothing about the circuit. The phase
+timing itself moved by under 0.1 ns, with p1 rising 6.13 ns after p2d falls in both.
+
 ## What was kept
 
 - The p2 NOR takes clk itself. The second clock inverter only delayed its input, and the
