@@ -185,6 +185,28 @@ The quantization noise of the output step, 0.78 mV/√12, is 225 µV rms. Flicke
 10 kHz is left out of the estimate, and the incremental conversion's reset removes what it
 would carry over from one conversion to the next.
 
-## Plots
+## Curves
 
-PLOTS
+The curves are drawn by tools/plots.py (`make plots`) from the runs of the whole signoff
+run named under Results.
+
+![INL of the model against input](inl_model.png)
+
+The model's INL at ss_hot, with the block parameters of that corner, the extracted K and
+the systematic offset, after its own test mode (inl bench, its first run of six).
+
+![Integrator outputs during two short conversions](integrator_outputs.png)
+
+The integrator's differential output and common mode on transistors at tt during the
+agreement bench's short conversions of -0.6 V and +0.6 V.
+
+![OTA loop gain in both phases](ota_loop_gain.png)
+
+The OTA's differential loop gain and phase at tt in the integrating (p2) and sampling (p1)
+networks, with the drawn array's extraction (ota_ac bench).
+
+![Drawn integrator core](integrator_layout.png)
+
+The integrator core as drawn by layout/integrator.tcl: the common-centroid array of 28
+MIM units in a ring of dummies, with the top-plate and bottom-plate switch banks above and
+below it.
