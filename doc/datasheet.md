@@ -192,8 +192,10 @@ run named under Results.
 
 ![INL of the model against input](inl_model.png)
 
-The model's INL at ss_hot, with the block parameters of that corner, the extracted K and
-the systematic offset, after its own test mode (inl bench, its first run of six).
+The model's INL at ss_hot after its own test mode, with the block parameters that the inl
+bench took at that corner, K at its extracted value and the systematic offset alone. The
+inl row's figure is the worst of six such runs, with K at 0.8, 1.0 and 1.2 times the
+extracted value and the offset moved by ±10 mV.
 
 ![Integrator outputs during two short conversions](integrator_outputs.png)
 
