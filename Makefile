@@ -63,7 +63,7 @@ build/model/agree.vvp: $(MODEL) model/agree_tb.sv
 
 # The INL search takes some 60,000 conversions at each corner, about 2 s a sweep when
 # compiled by Verilator against 70 s in Icarus.
-build/model/inl: $(MODEL) model/inl_tb.sv
+build/model/inl: $(MODEL) model/inl_measure.sv model/inl_tb.sv
 	@mkdir -p build/model
 	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module inl_tb \
 	  --Mdir build/model/inl.obj -o ../inl $^ > build/model/inl.log

@@ -1,17 +1,6 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh benches/model.tcl agree|inl, as a command bench of signoff/cicstep.toml
 
-set root [pwd]
-set bench [lindex $argv 0]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-  if {![info exists env($name)]} {
-    puts stderr "$name is not set: this script runs as a signoff command bench"
-    exit 1
-  }
-}
-set dir $env(SIGNOFF_DIR)
-set env(ROOT) $root
-
 # BLOCK DECKS
 # Each deck of benches/ runs as it is, behind the corner's header and cell netlist. The
 # netlist comes first, so the kit library's own copies of its standard cells are ignored.
@@ -44,28 +33,42 @@ proc deck_figures {name} {
   set failed [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
   cd $here
   if {$failed} {
-    puts stderr "ngspice failed on $name; see $dir/$name.log"
-    exit 1
+    error "ngspice failed on $name; see $dir/$name.log"
   }
 
-  set figures [dict create]
   set log [open $dir/$name.log]
-  foreach line [split [read $log] \n] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
-      dict set figures $key $value
-    }
-  }
+  set figures [read_figures [read $log]]
   close $log
   puts "$name: ran $dir/$name.sp"
   return $figures
 }
 
+# FIGURES
+# Lines of the form "name = value". A value that is not a finite decimal number, or a name
+# printed twice with two values, is kept as garbled, because Tcl reads nan and inf as
+# doubles and a comparison with nan is simply false.
+proc read_figures {text} {
+  set figures [dict create]
+  foreach line [split $text \n] {
+    if {![regexp {^(\w+) = (\S+)$} $line -> key value]} continue
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+        || ([dict exists $figures $key] && [dict get $figures $key] != $value)} {
+      set value garbled
+    }
+    dict set figures $key $value
+  }
+  return $figures
+}
+
 proc figure {figures name key} {
   if {![dict exists $figures $key]} {
-    puts stderr "$name printed no $key"
-    exit 1
+    error "$name printed no $key"
   }
-  return [dict get $figures $key]
+  set value [dict get $figures $key]
+  if {$value eq "garbled"} {
+    error "$name printed a garbled $key"
+  }
+  return $value
 }
 
 # MODEL PARAMETERS
@@ -111,16 +114,9 @@ proc plusargs {parameters} {
 
 proc model_figures {command} {
   if {[catch {exec {*}$command 2>@1} output]} {
-    puts stderr "model run failed: $output"
-    exit 1
+    error "model run failed: $output"
   }
-  set figures [dict create]
-  foreach line [split $output \n] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
-      dict set figures $key $value
-    }
-  }
-  return $figures
+  return [read_figures $output]
 }
 
 # AGREEMENT
@@ -184,11 +180,29 @@ proc inl {} {
   puts "inl_mv = $worst"
 }
 
-switch -- $bench {
-  agree {agree}
-  inl {inl}
-  default {
-    puts stderr "usage: tclsh benches/model.tcl agree|inl"
+# MAIN
+# The test of this script sources it, and then nothing below runs.
+proc main {bench} {
+  global root dir env
+  foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)]} {
+      error "$name is not set: this script runs as a signoff command bench"
+    }
+  }
+  set root [pwd]
+  set dir $env(SIGNOFF_DIR)
+  set env(ROOT) $root
+
+  switch -- $bench {
+    agree {agree}
+    inl {inl}
+    default {error "usage: tclsh benches/model.tcl agree|inl"}
+  }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+  if {[catch {main [lindex $argv 0]} message]} {
+    puts stderr $message
     exit 1
   }
 }

@@ -1,0 +1,7 @@
+.subckt stub
+by y 0 v = 0.25 * (1 - exp(-(time - 5.5005u) / 50n)) * u(time - 5.5005u)
+boutp outp 0 v = 0.8 - v(y) / 2
+boutn outn 0 v = 0.8 + v(y) / 2
+.ends
+xdut stub
+vclk clk 0 0

@@ -1,0 +1,180 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set caseDir [file join $root tests cases model]
+source [file join $root benches model.tcl]
+
+proc text {name} {
+    set f [open [file join $::caseDir $name]]
+    set content [read $f]
+    close $f
+    return $content
+}
+
+# Runs a script with its one-argument puts collected, and returns what it printed as figures.
+proc printed {script} {
+    set ::printed {}
+    rename ::puts ::model_puts
+    proc ::puts {args} {
+        if {[llength $args] != 1} { return [::model_puts {*}$args] }
+        append ::printed [lindex $args 0] \n
+    }
+    set code [catch {uplevel 1 $script} result options]
+    rename ::puts {}
+    rename ::model_puts ::puts
+    if {$code} { return -options $options $result }
+    return [read_figures $::printed]
+}
+
+# FIGURE PARSING
+# ota_ac.log is the ota_ac log of an inl bench run at ss_hot, ngspice's notes and meas lines
+# included. The other logs are copies of it with the gain line changed.
+test parse-known {echo lines are read, meas lines and notes are not} -body {
+    set figures [read_figures [text ota_ac.log]]
+    list [figure $figures ota_ac gain_db] [figure $figures ota_ac tau_ns] \
+        [dict exists $figures fc2] [dict size $figures]
+} -result {74.5825 18.7165 0 17}
+
+test parse-garbled {a garbled gain fails} -body {
+    figure [read_figures [text ota_ac_garbled.log]] ota_ac gain_db
+} -returnCodes error -result {ota_ac printed a garbled gain_db}
+
+test parse-nan {a gain of nan fails} -body {
+    figure [read_figures [text ota_ac_nan.log]] ota_ac gain_db
+} -returnCodes error -result {ota_ac printed a garbled gain_db}
+
+test parse-missing {a log without the gain fails} -body {
+    figure [read_figures [text ota_ac_missing.log]] ota_ac gain_db
+} -returnCodes error -result {ota_ac printed no gain_db}
+
+test parse-twice {a gain printed twice with two values fails} -body {
+    figure [read_figures [text ota_ac_twice.log]] ota_ac gain_db
+} -returnCodes error -result {ota_ac printed a garbled gain_db}
+
+test parse-numbers {signs, exponents and integers are numbers, inf and hex are not} -body {
+    set figures [read_figures "a = -1.5e-03\nb = +2\nc = .5\nd = inf\ne = 0x10\nf = -nan"]
+    dict values $figures
+} -result {-1.5e-03 +2 .5 garbled garbled garbled}
+
+test drift {an offset of 2.73 mV is a drift of 2560 uV a cycle} -body {
+    format %.3f [drift_uv 2.73]
+} -result 2560.000
+
+# STAND-IN BLOCKS AND MODEL
+# Block figures as a corner run would print them, with K = 0.1227 and an offset of -0.05 mV.
+proc block_parameters {} {
+    return [dict create k 0.1227 cin_cr1 1.0 gain_db 74.6 slew_v_us 15.8 tau_ns 15.3 \
+        vr1 0.8 leak 1.5e-4 offset_mv -0.05 offset_cmp_mv -0.3]
+}
+
+# The INL model run answers from a table of runs, found by its K and drift plusargs, so a
+# run with the wrong K scale or offset finds no row. A value of - leaves the figure out.
+set inlTable inl_worst_first.txt
+set modelText agree_model.txt
+set commands {}
+
+proc model_figures {command} {
+    lappend ::commands $command
+    if {[lindex $command 0] ne "$::root/build/model/inl"} {
+        return [read_figures [text $::modelText]]
+    }
+    foreach arg $command {
+        regexp {^\+k=(.*)$} $arg -> k
+        regexp {^\+drift_uv=(.*)$} $arg -> drift
+    }
+    set scale [expr {round(100 * $k / 0.1227)}]
+    set offset [expr {$drift * 273.0 / 256.0 / 1000.0 + 0.05}]
+    set side [expr {abs($offset - 10) < 1e-9 ? "high" : abs($offset + 10) < 1e-9 ? "low" : "none"}]
+    foreach line [split [text $::inlTable] \n] {
+        if {[lindex $line 0] ne "k${scale}_offset$side"} continue
+        set output {}
+        foreach name {k_word transitions inl_end_mv inl_fit_mv} value [lrange $line 1 end] {
+            if {$value ne "-"} { append output "$name = $value\n" }
+        }
+        return [read_figures $output]
+    }
+    error "no model run for k = $k, drift = $drift uV"
+}
+
+proc inl_figures {table} {
+    set ::inlTable $table
+    set ::commands {}
+    set figures [printed inl]
+    return [list [llength $::commands] [figure $figures inl inl_mv]]
+}
+
+# INL WORST OF SIX
+test inl-worst-first {the worst run first} -body {
+    inl_figures inl_worst_first.txt
+} -result {6 0.52}
+
+test inl-worst-last {the worst run last} -body {
+    inl_figures inl_worst_last.txt
+} -result {6 0.52}
+
+test inl-runs {each run is named for its K scale and offset, and reports its figures} -body {
+    set ::inlTable inl_worst_first.txt
+    set figures [printed inl]
+    list [figure $figures inl inl_fit_mv_k80_offsethigh] [figure $figures inl inl_end_mv_k120_offsetlow] \
+        [figure $figures inl k_word_k100_offsetlow] [figure $figures inl transitions_k120_offsethigh]
+} -result {0.52 0.14 496 1793}
+
+test inl-plusargs {the block figures reach every run} -body {
+    set ::inlTable inl_worst_first.txt
+    set ::commands {}
+    printed inl
+    lrange [lindex $::commands 0] 1 end
+} -result {+k=0.09816000000000001 +cin_cr1=1.0 +gain_db=74.6 +slew_v_us=15.8 +tau_ns=15.3 +vr1=0.8 +leak=1.5e-4 +offset_cmp_mv=-0.3 +drift_uv=9330.40293040293}
+
+test inl-nan {a run with an INL of nan fails} -body {
+    inl_figures inl_nan.txt
+} -returnCodes error -result {inl printed a garbled inl_fit_mv}
+
+test inl-missing {a run without its INL fails} -body {
+    inl_figures inl_missing.txt
+} -returnCodes error -result {inl printed no inl_fit_mv}
+
+# AGREEMENT
+# conv_lsb = |dQupper + K dQlower| / 2K. With K = 0.1227, the side with dQupper = -2 and
+# dQlower = 16 reads 0.0368/0.2454 and the side with dQlower = 2 alone reads 1.
+set channelLog agree_channel.log
+
+proc deck_figures {name} {
+    return [read_figures [text $::channelLog]]
+}
+
+proc agree_figures {channel model} {
+    set ::channelLog $channel
+    set ::modelText $model
+    set figures [printed agree]
+    set result {}
+    foreach name {conv_lsb tm_counts count_error channel_negative_mv model_positive_mv} {
+        lappend result [format %.4f [figure $figures agree $name]]
+    }
+    return $result
+}
+
+test agree-positive-worse {the positive side is the worse} -body {
+    agree_figures agree_channel.log agree_model.txt
+} -result {1.0000 1.0000 0.2944 -600.2300 587.5000}
+
+test agree-negative-worse {the negative side is the worse} -body {
+    agree_figures agree_channel_swapped.log agree_model_swapped.txt
+} -result {1.0000 1.0000 0.2944 -609.4325 600.2300}
+
+test agree-not-done {a channel run that was not done fails} -body {
+    agree_figures agree_channel_not_done.log agree_model.txt
+} -returnCodes error -result {agree printed no runs_done}
+
+test main-outside-signoff {the script fails outside a signoff command bench} -body {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    set code [catch {exec tclsh [file join $root benches model.tcl] inl 2>@1} output]
+    array set env $saved
+    list $code [lindex [split $output \n] 0]
+} -result {1 {SIGNOFF_DIR is not set: this script runs as a signoff command bench}}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
