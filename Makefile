@@ -77,6 +77,12 @@ test: build
 	tclsh tests/channel_post.test
 	tclsh tests/ratio.test
 	tclsh tests/tester.test
+	tclsh tests/inl_measure.test
+	tclsh tests/model.test
+	tclsh tests/counts.test
+	tclsh tests/residue.test
+	tclsh tests/settle.test
+	tclsh tests/loop.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # CROSSINGS

@@ -86,28 +86,22 @@ alter @i.xprc2.ii[acmag] = 1
 alter @i.xprc1.ii[acmag] = 1
 ac dec 20 1m 10g
 
-let yb2 = ac1.i(v.xprc2.vi)/ac1.v(cmcx2)
-let k2 = -ac1.v(cmc2)/ac1.v(cmcx2)
-let za2 = v(cmc2)*(1+k2)
-let loop2 = (k2-za2*yb2)/(1+za2*yb2)
-let yb1 = ac1.i(v.xprc1.vi)/ac1.v(cmcx1)
-let k1 = -ac1.v(cmc1)/ac1.v(cmcx1)
-let za1 = v(cmc1)*(1+k1)
-let loop1 = (k1-za1*yb1)/(1+za1*yb1)
-let loop2db = db(loop2)
-let loop2ph = 180/pi*cph(loop2)
-let loop1db = db(loop1)
-let loop1ph = 180/pi*cph(loop1)
-meas ac fc2 when loop2db=0 fall=last
-meas ac ph2 find loop2ph at=fc2
-meas ac fc1 when loop1db=0 fall=last
-meas ac ph1 find loop1ph at=fc1
-* The bias inductors resonate near 3 Hz and add a spurious turn to the continuous phase, so
-* each phase is wrapped into (-360, 0]: a loop past -180 degrees still reads a negative margin.
-let ph2 = ph2 - 360 * ceil(ph2 / 360)
-let ph1 = ph1 - 360 * ceil(ph1 / 360)
-let pm_p2_deg = 180+ph2
-let pm_p1_deg = 180+ph1
+* the last 0 dB crossing of each phase's loop
+set crossing = last
+let vb = ac1.v(cmcx2)
+let va = ac1.v(cmc2)
+let ib = ac1.i(v.xprc2.vi)
+let va_shunt = v(cmc2)
+set net = 2
+source $ROOT/benches/loop.ctl
+let vb = ac1.v(cmcx1)
+let va = ac1.v(cmc1)
+let ib = ac1.i(v.xprc1.vi)
+let va_shunt = v(cmc1)
+set net = 1
+source $ROOT/benches/loop.ctl
+let pm_p2_deg = margin2
+let pm_p1_deg = margin1
 let pm_deg = min(pm_p1_deg, pm_p2_deg)
 let cross_p2_mhz = fc2/1e6
 let cross_p1_mhz = fc1/1e6

@@ -119,42 +119,34 @@ ac dec 20 1m 10g
 
 * loop gain from the two runs, half circuit
 let vb1 = (ac1.v(gp2)-ac1.v(gn2))/2
-let va1 = (ac1.v(sump2)-ac1.v(sumn2))/2
-let ib1 = (ac1.i(v.xprp2.vi)-ac1.i(v.xprn2.vi))/2
-let yb = ib1/vb1
-let k = -va1/vb1
-let za = (v(sump2)-v(sumn2))/2*(1+k)
-let loop2 = (k-za*yb)/(1+za*yb)
-let vb1s = (ac1.v(gp1)-ac1.v(gn1))/2
-let va1s = (ac1.v(sump1)-ac1.v(sumn1))/2
-let ib1s = (ac1.i(v.xprp1.vi)-ac1.i(v.xprn1.vi))/2
-let ybs = ib1s/vb1s
-let ks = -va1s/vb1s
-let zas = (v(sump1)-v(sumn1))/2*(1+ks)
-let loop1 = (ks-zas*ybs)/(1+zas*ybs)
 let aota = (ac1.v(outp2)-ac1.v(outn2))/(2*vb1)
-
-let loop2db = db(loop2)
-let loop2ph = 180/pi*cph(loop2)
-let loop1db = db(loop1)
-let loop1ph = 180/pi*cph(loop1)
 let aotadb = db(aota)
 let aotamag = mag(aota)
 let gain_db = aotadb[0]
 echo "gain_db = $&gain_db"
-meas ac fc2 when loop2db=0 fall=1
-meas ac ph2 find loop2ph at=fc2
-meas ac fc1 when loop1db=0 fall=1
-meas ac ph1 find loop1ph at=fc1
+
+* integrating network
+let vb = vb1
+let va = (ac1.v(sump2)-ac1.v(sumn2))/2
+let ib = (ac1.i(v.xprp2.vi)-ac1.i(v.xprn2.vi))/2
+let va_shunt = (v(sump2)-v(sumn2))/2
+set net = 2
+set crossing = 1
+source $ROOT/benches/loop.ctl
+
+* sampling network
+let vb = (ac1.v(gp1)-ac1.v(gn1))/2
+let va = (ac1.v(sump1)-ac1.v(sumn1))/2
+let ib = (ac1.i(v.xprp1.vi)-ac1.i(v.xprn1.vi))/2
+let va_shunt = (v(sump1)-v(sumn1))/2
+set net = 1
+source $ROOT/benches/loop.ctl
+
 * unity-gain frequency as the gain-bandwidth product, |A| at 1 MHz times 1 MHz, because
 * the feedback network feeds the output past the OTA well above the crossover
 meas ac amag find aotamag at=1e6
-* The bias inductors resonate near 3 Hz and add a spurious turn to the continuous phase, so
-* each phase is wrapped into (-360, 0]: a loop past -180 degrees still reads a negative margin.
-let ph2 = ph2 - 360 * ceil(ph2 / 360)
-let ph1 = ph1 - 360 * ceil(ph1 / 360)
-let pm_deg = 180+ph2
-let pm_sample_deg = 180+ph1
+let pm_deg = margin2
+let pm_sample_deg = margin1
 let ugf_mhz = amag
 let crossover_mhz = fc2/1e6
 let crossover_sample_mhz = fc1/1e6
