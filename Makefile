@@ -83,6 +83,8 @@ test: build
 	tclsh tests/residue.test
 	tclsh tests/settle.test
 	tclsh tests/loop.test
+	tclsh tests/leak.test
+	tclsh tests/startup.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # CROSSINGS

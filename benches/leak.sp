@@ -54,11 +54,9 @@ let preloads[1] = -0.45
 * C v(sum) from Ci. The decay of the residue itself over a few cycles lies below the
 * transient's charge accuracy, so the leak comes from the summing-node error against the
 * residue at the end of each idle p2, fitted over both signs so that the offset drops out.
+let residues = vector(20)
+let errors = vector(20)
 let count = 0
-let sum_y = 0
-let sum_s = 0
-let sum_yy = 0
-let sum_ys = 0
 let run = 0
 while run < 2
   let preload_now = preloads[run]
@@ -72,13 +70,14 @@ while run < 2
   let cycle = 6
   while cycle < 16
     let at = cycle * 1e-6 + 0.99e-6
+    * A sample whose meas failed is not counted, because the let that counts it fails.
+    unlet y_end
+    unlet error_end
     meas tran y_end find y at=$&at
     meas tran error_end find error at=$&at
-    let count = count + 1
-    let sum_y = sum_y + y_end
-    let sum_s = sum_s + error_end
-    let sum_yy = sum_yy + y_end * y_end
-    let sum_ys = sum_ys + y_end * error_end
+    let residues[count] = y_end
+    let errors[count] = error_end
+    let count = count + (y_end gt -1e30) * (error_end gt -1e30)
     let cycle = cycle + 1
   end
   let held_mv = 1000 * y_end
@@ -87,13 +86,7 @@ while run < 2
 end
 
 * LEAK
-let slope = (count * sum_ys - sum_y * sum_s) / (count * sum_yy - sum_y * sum_y)
-let gain_db = 20 * log10(abs(1 / slope))
-let leak_ppm = -1e6 * 4.75 / 6 * slope
-let offset_uv = 1e6 * (sum_s - slope * sum_y) / count
-echo "loop_gain_db = $&gain_db"
-echo "summing_offset_uv = $&offset_uv"
-echo "leak_ppm = $&leak_ppm"
+source $ROOT/benches/leak.ctl
 rusage time
 .endc
 .end
