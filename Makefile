@@ -85,6 +85,9 @@ test: build
 	tclsh tests/loop.test
 	tclsh tests/leak.test
 	tclsh tests/startup.test
+	tclsh tests/offset.test
+	tclsh tests/mismatch.test
+	tclsh tests/comparator_offset.test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # CROSSINGS

@@ -26,44 +26,7 @@ xbufdb db 0 0 vddl vddl dbout sky130_fd_sc_hd__buf_2
 save v(d) v(cinp) v(cinn) v(vdd)
 tran 10n 32.2u
 
-* COMPARATOR DECISIONS
-* d is read 400 ns after each rising clock edge. The offset is the input midway between
-* the last low and the first high decision, each taken at its clock edge.
-let half = v(vdd)[0] / 2
-let step = 0
-let first_high = -1
-let flips = 0
-let previous = 0
-let previous_input = 0
-while step < 30
-  let edge = 2e-6 + step * 1e-6
-  let at = edge + 400e-9
-  meas tran level find v(d) at=$&at
-  meas tran input_p find v(cinp) at=$&edge
-  meas tran input_n find v(cinn) at=$&edge
-  let input = input_p - input_n
-  let decision = level gt half
-  if step > 0
-    if decision ne previous
-      let flips = flips + 1
-    end
-  end
-  if first_high < 0
-    if decision
-      let first_high = step
-      let comparator_offset_mv = 1000 * (previous_input + input) / 2
-    end
-  end
-  let previous = decision
-  let previous_input = input
-  let step = step + 1
-end
-echo "decision_flips = $&flips"
-if first_high > 0
-  echo "comparator_offset_mv = $&comparator_offset_mv"
-else
-  echo "the comparator offset lies outside the ramp of -45 to +45 mV"
-end
+source $ROOT/benches/comparator_offset.ctl
 rusage time
 .endc
 .end

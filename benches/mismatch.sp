@@ -45,22 +45,7 @@ xrsw rsw rswb held_line on=0
 save i(vsum_p) i(vsum_n)
 tran 10n 7u
 
-* RATIOS
-meas tran q_vrefp_p integ i(vsum_p) from=0.9u to=2.9u
-meas tran q_vrefp_n integ i(vsum_n) from=0.9u to=2.9u
-meas tran q_vrefn_p integ i(vsum_p) from=2.9u to=4.9u
-meas tran q_vrefn_n integ i(vsum_n) from=2.9u to=4.9u
-meas tran q_pins_p integ i(vsum_p) from=4.9u to=6.9u
-meas tran q_pins_n integ i(vsum_n) from=4.9u to=6.9u
-let q_dac1 = q_vrefp_p + q_vrefn_n
-let q_dac2 = q_vrefn_p + q_vrefp_n
-let q_input = q_pins_p + q_pins_n
-let k = q_dac2 / q_dac1
-let k_error_pct = 100 * (k / 0.125 - 1)
-let gain_error_pct = 100 * (q_input / q_dac1 - 1)
-echo "k = $&k"
-echo "k_error_pct = $&k_error_pct"
-echo "gain_error_pct = $&gain_error_pct"
+source $ROOT/benches/mismatch.ctl
 
 rusage time
 .endc

@@ -1,0 +1,3 @@
+vdd vdd 0 1.8
+bd d 0 v = 1.8 * u(v(cinp) - v(cinn) - 60m)
+rd d 0 1meg
