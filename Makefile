@@ -73,21 +73,10 @@ build/model/inl: $(MODEL) model/inl_measure.sv model/inl_tb.sv
 # signoff run on every configuration; each ends SIGNOFF OPEN at best while rows are pending
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+TESTS = $(wildcard tests/*.test)
+
 test: build
-	tclsh tests/channel_post.test
-	tclsh tests/ratio.test
-	tclsh tests/tester.test
-	tclsh tests/inl_measure.test
-	tclsh tests/model.test
-	tclsh tests/counts.test
-	tclsh tests/residue.test
-	tclsh tests/settle.test
-	tclsh tests/loop.test
-	tclsh tests/leak.test
-	tclsh tests/startup.test
-	tclsh tests/offset.test
-	tclsh tests/mismatch.test
-	tclsh tests/comparator_offset.test
+	@for test in $(TESTS); do echo "== $$test"; tclsh $$test || exit 1; done
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # CROSSINGS

@@ -2,9 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests deck.tcl]
 set caseDir [file join $root tests cases counts]
-set work [file join $root build tests counts]
-file mkdir $work
 
 # Each row of patterns.txt holds the pins for one microsecond: upper, lower and done as
 # numbers, driven at the row's high and low levels. benches/counts.ctl reads every row in
@@ -62,13 +61,7 @@ proc readings {times {leave {}}} {
         incr reading
     }
     lappend deck .endc .end
-    set path [file join $::work counts.sp]
-    set f [open $path w]
-    puts $f [join $deck \n]
-    close $f
-
-    catch {exec ngspice -b $path 2>@1} output
-    set ::lastOutput $output
+    set output [run_deck counts counts $deck]
     set result {}
     foreach line [split $output \n] {
         if {[regexp {^reading (\d+) = (\S+) (\S+) (\S+)$} $line -> index upper lower done]} {

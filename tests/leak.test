@@ -2,22 +2,15 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set caseDir [file join $root tests cases leak]
-set work [file join $root build tests leak]
-file mkdir $work
-set f [open [file join $work .spiceinit] w]
-puts $f "set num_threads=1\nset ngbehavior=hsa"
-close $f
+source [file join $root tests deck.tcl]
 
 # Runs benches/leak.ctl on the samples of a case, with count short by the given number,
 # and returns its three figures, or missing.
 proc leak {case {short 0}} {
-    set f [open [file join $::caseDir $case.txt]]
     set samples {}
-    foreach line [split [read $f] \n] {
+    foreach line [split [case_text leak $case.txt] \n] {
         if {$line ne "" && [string index $line 0] ne "#"} { lappend samples $line }
     }
-    close $f
     set deck [list "* leak.ctl on $case" "r1 a 0 1" .control \
         "let residues = vector([llength $samples])" "let errors = vector([llength $samples])"]
     set index 0
@@ -28,23 +21,8 @@ proc leak {case {short 0}} {
     }
     lappend deck "let count = [expr {[llength $samples] - $short}]" \
         "source [file join $::root benches leak.ctl]" .endc .end
-    set f [open [file join $::work $case.sp] w]
-    puts $f [join $deck \n]
-    close $f
-
-    set here [pwd]
-    cd $::work
-    catch {exec ngspice -b $case.sp 2>@1} output
-    cd $here
-    set result {}
-    foreach name {leak_ppm summing_offset_uv loop_gain_db} {
-        if {[regexp -line "^$name = (\\S+)$" $output -> value] && [string is double -strict $value]} {
-            lappend result [format %.3f $value]
-        } else {
-            lappend result missing
-        }
-    }
-    return $result
+    set output [run_deck leak $case $deck]
+    return [printed_figures $output {leak_ppm summing_offset_uv loop_gain_db} %.3f]
 }
 
 # Every error is -1.5e-4 times its residue plus 2 uV, so the leak is

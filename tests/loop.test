@@ -2,12 +2,10 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests deck.tcl]
 set caseDir [file join $root tests cases loop]
 set work [file join $root build tests loop]
 file mkdir $work
-set f [open [file join $work .spiceinit] w]
-puts $f "set num_threads=1\nset ngbehavior=hsa"
-close $f
 
 # The probe of benches/cmfb_loop.sp, the same as that of benches/ota_ac.sp
 proc deck_probe {} {
@@ -27,32 +25,14 @@ proc loop {case {crossing 1} {patch {}}} {
         exec patch -s -o $copy $ctl [file join $::caseDir $patch]
         set ctl $copy
     }
-    set f [open [file join $::caseDir $case.spice]]
-    set network [read $f]
-    close $f
-    set deck [list "* loop.ctl on $case" [deck_probe] $network .control op \
+    set deck [list "* loop.ctl on $case" [deck_probe] [case_text loop $case.spice] .control op \
         "alter @v.xpr.vi\[acmag\] = 1" "ac dec 20 1m 10g" \
         "alter @v.xpr.vi\[acmag\] = 0" "alter @i.xpr.ii\[acmag\] = 1" "ac dec 20 1m 10g" \
         "let vb = ac1.v(b)" "let va = ac1.v(a)" "let ib = ac1.i(v.xpr.vi)" "let va_shunt = v(a)" \
         "set net = 2" "set crossing = $crossing" "source $ctl" \
         "let crossover_mhz = fc2/1e6" \
         {echo "crossover_mhz = $&crossover_mhz"} {echo "margin_deg = $&margin2"} .endc .end]
-    set path [file join $::work $case.sp]
-    set f [open $path w]
-    puts $f [join $deck \n]
-    close $f
-
-    set here [pwd]
-    cd $::work
-    catch {exec ngspice -b $case.sp 2>@1} output
-    cd $here
-    set figures {crossover_mhz missing margin_deg missing}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    return [dict values $figures]
+    return [printed_figures [run_deck loop $case $deck] {crossover_mhz margin_deg}]
 }
 
 # KNOWN LOOPS

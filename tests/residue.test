@@ -2,19 +2,12 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set caseDir [file join $root tests cases residue]
-set work [file join $root build tests residue]
-file mkdir $work
-set f [open [file join $work .spiceinit] w]
-puts $f "set num_threads=1\nset ngbehavior=hsa"
-close $f
+source [file join $root tests deck.tcl]
 
 # Runs benches/residue.ctl at each time on a stand-in for outp and outn, and returns the
 # residues, or missing.
 proc residues {case times} {
-    set f [open [file join $::caseDir $case.spice]]
-    set deck [list "* residue.ctl on $case" [read $f] .control "tran 10n 3u"]
-    close $f
+    set deck [list "* residue.ctl on $case" [case_text residue $case.spice] .control "tran 10n 3u"]
     set reading 0
     foreach time $times {
         lappend deck "let residue_at = $time" "source [file join $::root benches residue.ctl]" \
@@ -22,23 +15,10 @@ proc residues {case times} {
         incr reading
     }
     lappend deck .endc .end
-    set f [open [file join $::work $case.sp] w]
-    puts $f [join $deck \n]
-    close $f
-
-    set here [pwd]
-    cd $::work
-    catch {exec ngspice -b $case.sp 2>@1} output
-    cd $here
-    set result {}
-    for {set index 0} {$index < [llength $times]} {incr index} {
-        if {[regexp -line "^residue_$index = (\\S+)$" $output -> value] && [string is double -strict $value]} {
-            lappend result [format %.4f $value]
-        } else {
-            lappend result missing
-        }
-    }
-    return $result
+    set output [run_deck residue $case $deck]
+    set names {}
+    for {set index 0} {$index < [llength $times]} {incr index} { lappend names residue_$index }
+    return [printed_figures $output $names %.4f]
 }
 
 # outp and outn sit at 0.9 and 0.7 V to 1 us, at 0.75 and 0.85 V to 2 us, then both at

@@ -2,60 +2,22 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set caseDir [file join $root tests cases settle]
-set work [file join $root build tests settle]
-file mkdir $work
-set f [open [file join $work .spiceinit] w]
-puts $f "set num_threads=1\nset ngbehavior=hsa"
-close $f
+source [file join $root tests deck.tcl]
 
-# The clock of benches/settle.sp, continuation lines and source resistor included
-proc deck_clock {} {
-    set f [open [file join $::root benches settle.sp]]
-    set clock {}
-    set inside 0
-    foreach line [split [read $f] \n] {
-        if {[string match "vclk *" $line]} { set inside 1 }
-        if {$inside && ![string match "vclk *" $line] && ![string match "+*" $line]} { set inside 0 }
-        if {$inside || [string match "rclk *" $line]} { lappend clock $line }
-    }
-    close $f
-    return $clock
-}
-
-# Runs benches/settle.ctl on a stand-in for outp and outn, and returns what it printed as
-# figures. A case that drives the clock itself replaces the deck's clock.
+# Runs benches/settle.ctl on a stand-in for outp and outn with the clock of
+# benches/settle.sp, and returns what ngspice printed. A case that drives the clock itself
+# replaces the deck's clock.
 proc settle {case} {
-    set f [open [file join $::caseDir $case.spice]]
-    set stand_in [read $f]
-    close $f
+    set stand_in [case_text settle $case.spice]
     set deck [list "* settle.ctl on $case" ".param vdd=1.8"]
-    if {![regexp -line {^vclk } $stand_in]} { lappend deck {*}[deck_clock] }
+    if {![regexp -line {^vclk } $stand_in]} { lappend deck {*}[deck_lines settle {vclk rclk}] }
     lappend deck $stand_in .control "save v(clk) v(xdut.outp) v(xdut.outn)" \
         "tran 0.1n 8.45u 4.9u" "source [file join $::root benches settle.ctl]" .endc .end
-    set path [file join $::work $case.sp]
-    set f [open $path w]
-    puts $f [join $deck \n]
-    close $f
-
-    set here [pwd]
-    cd $::work
-    catch {exec ngspice -b $case.sp 2>@1} output
-    cd $here
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    return [run_deck settle $case $deck]
 }
 
-proc figures {case names {digits 4}} {
-    set figures [settle $case]
-    lmap name $names {
-        expr {[dict exists $figures $name] ? [format %.${digits}g [dict get $figures $name]] : "missing"}
-    }
+proc figures {case names} {
+    printed_figures [settle $case] $names %.4g
 }
 
 # EXPONENTIAL STEP

@@ -2,12 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set caseDir [file join $root tests cases startup]
-set work [file join $root build tests startup]
-file mkdir $work
-set f [open [file join $work .spiceinit] w]
-puts $f "set num_threads=1\nset ngbehavior=hsa"
-close $f
+source [file join $root tests deck.tcl]
 
 # Runs benches/startup.ctl once a run on the samples of each case (one a cycle, after a
 # ramp of 2 us), between two operating points of a resistor, and returns the figures named.
@@ -17,12 +12,10 @@ proc startup {cases names} {
         .control "let settle_us = 0" "let ramp_now = 2e-6" op]
     set run 0
     foreach case $cases {
-        set f [open [file join $::caseDir $case.txt]]
         set rows {}
-        foreach line [split [read $f] \n] {
+        foreach line [split [case_text startup $case.txt] \n] {
             if {$line ne "" && [string index $line 0] ne "#"} { lappend rows $line }
         }
-        close $f
         lappend deck "let run = $run" "let cycles = [llength $rows]"
         foreach name {bias_ua ota_ua cm_v} column {0 1 2} {
             lappend deck "compose $name values [lmap row $rows {lindex $row $column}]"
@@ -32,23 +25,7 @@ proc startup {cases names} {
     }
     lappend deck "alterparam load = 2k" reset op {let load_ma = -1000 * i(v1)} \
         {echo "load_ma = $&load_ma"} {echo "settle_us = $&settle_us"} .endc .end
-    set f [open [file join $::work startup.sp] w]
-    puts $f [join $deck \n]
-    close $f
-
-    set here [pwd]
-    cd $::work
-    catch {exec ngspice -b startup.sp 2>@1} output
-    cd $here
-    set result {}
-    foreach name $names {
-        if {[regexp -line "^$name = (\\S+)$" $output -> value] && [string is double -strict $value]} {
-            lappend result [format %g $value]
-        } else {
-            lappend result missing
-        }
-    }
-    return $result
+    return [printed_figures [run_deck startup startup $deck] $names]
 }
 
 # A sample counts as unsettled more than 1% from the run's last one, and a run settles at
