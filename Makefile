@@ -2,13 +2,14 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist layout picture rtl model tester test crossings clean
+.PHONY: run build netlist layout picture rtl model tester logic flow test noise plots datasheet crossings clean
 
-# A typical short conversion of -0.6, 0 and +0.6 V on transistors at tt
+# Short conversions of 0, +0.6 and -0.6 V on transistors at tt, a line as each ends and a
+# table at the end
 run: build
-	signoff sim signoff/cicstep.toml conv_short --corner tt
+	tclsh tools/conversions.tcl tt
 
-build: netlist layout rtl model tester
+build: netlist layout rtl model tester logic
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -69,6 +70,22 @@ build/model/inl: $(MODEL) model/inl_measure.sv model/inl_tb.sv
 	  --Mdir build/model/inl.obj -o ../inl $^ > build/model/inl.log
 	@test -x $@
 
+# LOGIC CHECKS
+# The reset test and the bench around the model, run by benches/logic.tcl
+logic: build/logic/reset.vvp build/logic/bench.vvp
+
+build/logic/reset.vvp: benches/reset_tb.sv rtl/sequencer.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $^
+
+build/logic/bench.vvp: benches/logic_tb.sv $(MODEL)
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s logic_tb -o $@ $^
+
+# The stock OpenROAD flow on the sequencer, about 10 CPU minutes on two cores; signoff runs it as the flow bench
+flow:
+	tclsh flow/flow.tcl
+
 # CHECKS
 # signoff run on every configuration; each ends SIGNOFF OPEN at best while rows are pending
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -78,6 +95,21 @@ TESTS = $(wildcard tests/*.test)
 test: build
 	@for test in $(TESTS); do echo "== $$test"; tclsh $$test || exit 1; done
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# DATASHEET
+# After a whole signoff run of the channel: the curves and the results tables of
+# doc/datasheet.md. The plots need matplotlib (python3 -m pip install matplotlib).
+RUN ?= the signoff run of this work tree
+plots: build/model/inl
+	python3 tools/plots.py build/signoff/cicstep/spec
+
+datasheet: plots
+	tclsh tools/datasheet.tcl "$(RUN)"
+
+# NOISE
+# An estimate from .noise at each corner, for the datasheet, outside CI
+noise: build
+	@for corner in tt ss_cold ss_hot ff_cold; do signoff sim signoff/cicstep.toml noise --corner $$corner | head -1; done
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.

@@ -4,22 +4,37 @@
 # BLOCK DECKS
 # Each deck of benches/ runs as it is, behind the corner's header and cell netlist. The
 # netlist comes first, so the kit library's own copies of its standard cells are ignored.
-proc deck_figures {name} {
-  global root dir env
-  set source [open $root/benches/$name.sp]
+# The project's own files are written in, with $ROOT in the sequencer's model line made
+# absolute, because ngspice expands it only in control commands.
+proc deck_lines {path} {
+  global root env
+  set source [open $path]
   set lines [split [read $source] \n]
   close $source
+  set out {}
+  foreach line $lines {
+    if {[regexp {^\.include\s+(\S+)$} $line -> included]} {
+      set included [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $included]
+      if {[file pathtype $included] ne "absolute"} {
+        lappend out "* $line"
+        lappend out {*}[deck_lines $root/$included]
+        continue
+      }
+      set line ".include $included"
+    }
+    lappend out [string map [list {$ROOT} $root] $line]
+  }
+  return $out
+}
 
+proc deck_figures {name} {
+  global root dir env
+  set lines [deck_lines $root/benches/$name.sp]
   set deck [open $dir/$name.sp w]
   puts $deck [lindex $lines 0]
   puts $deck ".include $env(SIGNOFF_HEADER)"
   puts $deck ".include $env(SIGNOFF_NETLIST)"
   foreach line [lrange $lines 1 end] {
-    if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
-      set path [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $path]
-      if {[file pathtype $path] ne "absolute"} {set path $root/$path}
-      set line ".include $path"
-    }
     puts $deck $line
   }
   close $deck

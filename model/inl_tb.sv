@@ -57,8 +57,9 @@ module inl_tb;
   endtask
 
   // SEQUENCE
-  int count, word, code, code_next, monotonic_breaks;
+  int count, word, code, code_next, monotonic_breaks, dump_file;
   real level, step;
+  string dump;
   bit valid;
 
   initial begin
@@ -90,6 +91,13 @@ module inl_tb;
     if (!valid) begin
       $display("no INL from %0d transition levels", transitions.levels);
       $finish;
+    end
+    if ($value$plusargs("dump=%s", dump)) begin
+      dump_file = $fopen(dump, "w");
+      for (int i = 0; i < transitions.levels; i++)
+        $fdisplay(dump_file, "%.9f %0d %0d", transitions.level_at[i], transitions.code_below[i],
+                  transitions.code_above[i]);
+      $fclose(dump_file);
     end
     $display("transitions = %0d", transitions.levels);
     $display("decreasing_steps = %0d", monotonic_breaks);
