@@ -64,7 +64,7 @@ build/model/agree.vvp: $(MODEL) model/agree_tb.sv
 
 # The INL search takes some 60,000 conversions at each corner, about 2 s a sweep when
 # compiled by Verilator against 70 s in Icarus.
-build/model/inl: $(MODEL) model/inl_tb.sv
+build/model/inl: $(MODEL) model/inl_measure.sv model/inl_tb.sv
 	@mkdir -p build/model
 	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module inl_tb \
 	  --Mdir build/model/inl.obj -o ../inl $^ > build/model/inl.log
@@ -90,12 +90,10 @@ flow:
 # signoff run on every configuration; each ends SIGNOFF OPEN at best while rows are pending
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+TESTS = $(wildcard tests/*.test)
+
 test: build
-	tclsh tests/channel_post.test
-	tclsh tests/ratio.test
-	tclsh tests/tester.test
-	tclsh tests/logic.test
-	tclsh tests/flow.test
+	@for test in $(TESTS); do echo "== $$test"; tclsh $$test || exit 1; done
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # DATASHEET
