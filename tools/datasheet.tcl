@@ -10,6 +10,7 @@ if {$label eq ""} {
   exit 1
 }
 set corners {tt ss_cold ss_hot ff_cold}
+package require csv
 
 proc slurp {path} {
   if {![file exists $path]} {
@@ -67,10 +68,17 @@ proc row_cells {values name row} {
   set cells [dict create]
   foreach corner $corners {
     set list {}
+    set bounds {}
     foreach {where value} [dict get $values $name] {
-      if {[lindex $where 0] eq $corner} {lappend list $value}
+      if {[regexp "^$corner, 3sigma of (\\d+) samples" $where -> count]} {
+        lappend bounds $value
+      } elseif {[lindex [split $where] 0] eq $corner} {
+        lappend list $value
+      }
     }
-    if {![llength $list]} {
+    if {[llength $bounds] == 2} {
+      dict set cells $corner "[number [lindex $bounds 0]] to [number [lindex $bounds 1]] (mean ± 3σ of $count)"
+    } elseif {![llength $list]} {
       dict set cells $corner ""
     } elseif {[llength $list] == 1} {
       dict set cells $corner [number [lindex $list 0]]
@@ -106,7 +114,7 @@ proc origin {name figure} {
 proc read_values {path} {
   set values [dict create]
   foreach line [lrange [split [string trim [slurp $path]] \n] 1 end] {
-    set fields [split $line ,]
+    set fields [csv::split $line]
     if {[llength $fields] != 5} {
       puts stderr "unparsed line in $path: $line"
       exit 1
@@ -137,14 +145,15 @@ proc table {config name label} {
   foreach row [spec_rows $config] {
     set rowname [dict get $row name]
     set about [dict get $row about]
-    if {[dict get $row stretch]} {append about " (stretch)"}
+    set shown $about
+    if {[dict get $row stretch]} {append shown " (stretch)"}
     if {![dict exists $values $rowname]} {
-      lappend lines "| $about | [limit_text $row] | [dict get $row unit] |[string repeat { |} [llength $corners]] [origin $rowname [dict get $row figure]] | no figure |"
+      lappend lines "| $shown | [limit_text $row] | [dict get $row unit] |[string repeat { |} [llength $corners]] [origin $rowname [dict get $row figure]] | no figure |"
       continue
     }
     set cells [row_cells $values $rowname $row]
     set state [expr {[dict exists $status $about] ? [dict get $status $about] : ""}]
-    lappend lines "| $about | [limit_text $row] | [dict get $row unit] | [join [lmap corner $corners {dict get $cells $corner}] { | }] | [origin $rowname [dict get $row figure]] | $state |"
+    lappend lines "| $shown | [limit_text $row] | [dict get $row unit] | [join [lmap corner $corners {dict get $cells $corner}] { | }] | [origin $rowname [dict get $row figure]] | $state |"
   }
   return [join $lines \n]
 }

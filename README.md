@@ -40,74 +40,57 @@ handover of a conversion are over.
 
 ## Results
 
-Every figure below comes from the schematic cells with the drawn integrator's extraction
-(every bench that contains the integrator simulates the extracted array, capacitance
-only), in the clean-clone CI run of `.ci/run` on 2026-12-21 at commit 9ec29f0, which ended
-SIGNOFF OPEN for the channel, with every failure on the pending list, and SIGNOFF PASS for
-the integrator. The corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with the
-resistors and capacitors at their corner. A blank corner was not run, because its row is
-stated at typical.
+The datasheet, doc/datasheet.md, holds every row of the specification with its figure at
+each corner, the timing, the K calibration, the mismatch spreads, a noise estimate and the
+main curves. The figures below come from the clean-clone CI run of `.ci/run` on 2026-12-21
+at commit cf6aa01 (empty HOME), which ended SIGNOFF OPEN for the channel, with every spec
+row met and the one open item on the pending list, and SIGNOFF PASS for the drawn
+integrator. Transistor figures come from the schematic cells with the drawn integrator's
+extraction wherever a bench contains the integrator (capacitance only). The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V,
+-40 C), with the resistors and capacitors at their corner. A blank corner was not run,
+because its row is stated at fewer corners.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Origin |
 |---|---|---|---|---|---|---|
-| OTA DC gain (dB) | ≥ 66 | 76.2 | 75.2 | 74.6 | 75.4 | ota_ac |
-| OTA phase margin, p2 network | ≥ 60° | 78.8 | 79.9 | 79.6 | 78.1 | ota_ac |
-| OTA phase margin, p1 network | ≥ 45° | 74.3 | 72.5 | 74.2 | 74.0 | ota_ac |
-| OTA DC gain at 125 C, 1.62 V (dB, project row) | ≥ 66 | | | | 67.3 | ota_ac |
-| Common-mode loop phase margin, worse phase | ≥ 45° | 85.6 | 86.4 | 88.3 | 84.8 | cmfb_loop |
-| Start-up after a 100 µs and a 1 µs supply ramp, slower (µs) | ≤ 20 | 9 | 8 | 9 | 9 | startup |
-| Vr1 step error from 400 ns to the end of p2 (%) | ≤ 0.05 | 0.00011 | 0.000075 | 0.0049 | 0.000038 | settle |
-| Integrator leak per idle cycle (ppm, project row) | ≤ 420 | 124 | 139 | 158 | 135 | leak |
-| Short conversion error at ±0.6 V, zero input subtracted (mV) | ≤ 5 | 0 | 0 | 0 | 0 | conv_short |
-| the same, residue-corrected with nominal K (mV) | | 1.77 | 1.69 | 1.74 | 1.72 | conv_short |
-| Full conversion error at +0.45 V (mV) | ≤ 2 | 0 | | | | conv_full |
-| the same, residue-corrected with nominal K (mV) | | 0.21 | | | | conv_full |
-| Untrimmed input offset, mean ± 3σ of 30 samples (mV) | ±10 | -6.8 to 3.8 | | | | offset |
-| Supply current, VDD, step 1 at +0.3 V (mA) | ≤ 0.4 | 0.096 | | | | supply |
-| Result shift for a 100 mV VDD step (mV, stretch) | ≤ 2 | 0 | 0 | 0 | 0 | supply_step |
-| the same, residue-corrected with nominal K (mV) | | 2.10 | 2.01 | 0.05 | 1.53 | supply_step |
-| Test-mode count (L = 128) against L·K from the capacitors (counts) | ≤ 2 | 0.29 | | | | testmode |
-| K of 30 mismatch samples against 0.125 (%, project row) | ±20 | 2.5 to 3.1 | | | | mismatch |
-| Comparator offset, mean ± 3σ of 30 samples (mV, project row) | ±45 | -36.9 to 37.3 | | | | comparator_offset |
-| Non-overlap gap (ns) | ≥ 3 | 6.04 | 9.94 | 7.99 | 4.50 | phasegen |
-| Input-bank switch states against the latched enable, wrong | 0 | 0 | 0 | 0 | 0 | phasegen |
-| Wrong comparator decisions at ±1 mV | 0 | 0 | 0 | 0 | 0 | comparator |
-| Smallest time from p2d falling to a level or decision edge, channel decks (ns) | | 3.66 | 6.08 | 4.70 | 3.71 | channel decks |
-| INL and model agreement rows | | not built yet | | | | signoff/pending |
+| OTA DC gain (dB) | ≥ 66 | 76.2 | 75.2 | 74.6 | 75.4 | schematic, extracted array |
+| OTA phase margin, p2 / p1 network (°) | ≥ 60 / ≥ 45 | 78.8 / 74.3 | 79.9 / 72.5 | 79.6 / 74.2 | 78.1 / 74.0 | schematic, extracted array |
+| Common-mode loop phase margin (°) | ≥ 45 | 85.6 | 86.4 | 88.3 | 84.8 | schematic, extracted array |
+| Start-up after a supply ramp (µs) | ≤ 20 | 9 | 8 | 9 | 9 | schematic, extracted array |
+| Vr1 step error from 400 ns to the end of p2 (%) | ≤ 0.05 | 0.000038 | 0.000038 | 0.00011 | 0.000038 | schematic, extracted array |
+| Short conversion error at ±0.6 V (mV) | ≤ 5 | 0 | 0 | 0 | 0 | schematic, extracted array |
+| Full conversion error at +0.45 V (mV) | ≤ 2 | 0 | | | | schematic, extracted array |
+| Untrimmed input offset, mean ± 3σ of 30 samples (mV) | ±10 | -4.6 to 6.6 | | | | schematic, extracted array |
+| Supply current (mA) | ≤ 0.4 | 0.096 | | | | schematic, extracted array |
+| Result shift for a 100 mV supply step (mV, stretch) | ≤ 2 | 0 | 0 | 0 | 0 | schematic, extracted array |
+| INL over ±0.7 V, K off by up to 20% (mV) | ≤ 0.8 (stretch 0.4) | | 0.222 | 0.212 | | model |
+| Model against transistors, short conversion (quanta) | ≤ 1 | 0.12 | 0 | 0 | 0 | transistors and model |
+| Model against transistors, 128-cycle count (counts) | ≤ 2 | 0 | 0 | 0 | 0 | transistors and model |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
+| Setup and hold slack, slow and fast (ns), routing violations | ≥ 0, ≥ 0, 0 | 295.2, 0.265, 0 | | | | OpenROAD flow |
 
-The drawn integrator has its own configuration, signoff/integrator.toml, which ends in
-SIGNOFF PASS: no DRC error in the kit's KLayout deck and Magic's rules, an LVS match of 76
-devices and 34 ports, and the charge_ratio row at every corner.
-
-| Integrator, extracted | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| Cin against Cr1 charge, as the error at 0.6 V (mV) | ±2.5 | -0.003 | -0.003 | -0.002 | -0.003 |
-| K from the DAC2 and DAC1 charges | | 0.1231 | 0.1233 | 0.1230 | 0.1229 |
+The project rows (test-mode count against L·K at 0.22 to 0.27 counts, the OTA gain at
+125 C and 1.62 V at 67.3 dB, the leak at 123 to 153 ppm a cycle, K under mismatch at
++2.5 to +3.1%, the comparator offset at -36.9 to 37.3 mV, the phase gap at 4.5 to 10.0 ns,
+bank isolation and comparator decisions) are met as well, and the datasheet lists them.
+The drawn integrator's charge_ratio row reads -0.0032 to -0.0016 mV.
 
 The conversion inputs of the specification fall on code centres, so a row figure of 0 means
-that the channel returned the exact code. Beside them the benches print the
-residue-corrected result ((Qupper + K·Qlower)·Vr1 + 3·(outn − outp))/N, with the outputs
-read at the end of the last p2, which shows what the code hides. It uses the nominal
-K = 0.125, so with the drawn array's K of 0.123 it carries (0.125 − K)·Qlower·Vr1/N, about
-0.2 mV at Qlower = ±8, and twice that where two conversions of the same input end with
-opposite Qlower (supply_step at tt, ss_cold and ff_cold, where the stepped conversion
-ended in 49 and -8 against 47 and 8 without the step, the same code). The test mode counted
-16 against L·K = 15.71, with K = 0.1227 from the extracted capacitors.
+that the channel returned the exact code. Beside them the conversion benches print the
+residue-corrected result ((Qupper + K·Qlower)·Vr1 + 3·(outn − outp))/N, which shows what the
+code hides, with the nominal K = 0.125 (so it carries (0.125 − K)·Qlower·Vr1/N, about
+0.2 mV at Qlower = ±8, for the drawn array's K of 0.123).
 
-Under mismatch (30 samples at tt, extracted array) the Cin/Cr1 charge ratio spreads with
-σ = 0.065% (0.39 mV at 0.6 V), and K by σ = 0.14% of its value. The mismatch bench steps
-each pin and each reference alone, so its mean (-0.29%) carries bus coupling that the
-differential steps of the charge-ratio bench cancel (-0.0005%); only its spread is a
-mismatch figure. The kit draws
-σ(ΔC/C) = 0.47%·µm/√(W·L) for cap_mim_m3_1, 0.094% for a 5 × 5 µm unit. The comparator's
-offset has σ = 12.4 mV. It moves the decision level at the integrator output and reaches
-the input divided by N/3, about 0.15 mV a sigma at N = 256.
+Four faults are planted as patches on a copy. The OTA cascode-bias slip and the input pair
+at minimum length each fail ota_gain, the test-mode half counted without inversion fails
+the logic bench, and the array unit wired to the wrong bank fails the integrator's LVS.
+The input pair at minimum length moves the model's INL from 0.21 to 0.39 mV but stays
+inside its row, so its entry against inl is a listed miss
+(doc/notes/input-pair-length-fault.md).
 
-The crossings of the specification's ranges are recorded in doc/crossings.rst. Every row
-holds there except settling at ff, 125 C, 1.62 V with low-resistance poly (0.082%), where
-the DAC1 step falls a third short by the end of p2 for a cause not found yet. It stands
-in signoff/pending.
+The crossings of the specification's ranges are recorded in doc/crossings.rst, and every
+row holds there after the benches' common-mode start was corrected
+(doc/notes/common-mode-at-operating-point.md).
 
 ## Model
 
@@ -217,54 +200,53 @@ figures above stand in for it.
 
 ## CPU time
 
-Three clean-clone runs of `.ci/run` on 2026-12-21 gave the same figures. The one at commit
-9ec29f0 took 33.4 minutes of wall time on eight cores and 202.5 CPU-minutes (201.1 user,
-1.4 system). The one at the final commit, whose changes since are documents and the wording
-of one project pending row, took 29.8 minutes and 189.3 CPU-minutes (188.0 user, 1.3
-system). The same work varied by 7% between the two, so the margin under the 200
-CPU-minutes that a two-core machine allows within CI's 120 minutes is thin. A third run, at commit 7515d77
-(notes and one row's reason text changed), gave the same figures in 26.5 minutes and
-165.6 CPU-minutes (164.5 user, 1.1 system). The table gives
-ngspice's own analysis time summed over each bench's runs in the second run, 183.5 minutes
-in all. The rest is netlisting, the layout build and extraction, and signoff.
+The clean-clone CI run at commit cf6aa01 took 52.1 minutes of wall time on eight cores and
+297.5 CPU-minutes (294.8 user, 2.7 system), against the 200 CPU-minutes that a two-core
+machine allows within CI's 120 minutes. The budget is missed, and the miss stands in
+signoff/pending as channel_cpu. The model agreement bench added about 300 transistor
+cycles at each of the four corners, and the leaner phase generator gave back only 6 to 9%
+of the CPU a cycle (doc/notes/channel-cpu-per-cycle.md). Earlier clean-clone runs of the
+same work without the model, logic and flow benches took 165.6 to 202.5 CPU-minutes, so
+the same run varies by up to 20% with the machine's load.
 
-| Bench | Runs | CPU (s) | Work tree, commit 6a7532c (s) |
+The table gives ngspice's own analysis time summed over each bench's runs in that CI run.
+The measurement control files of the block decks are sourced as circuits of their own, so
+`rusage` after them reads the empty circuit and those benches' times were not recorded in
+this run; their column gives the CI run at 9ec29f0 instead.
+
+| Bench | Runs | CPU (s), run at cf6aa01 | CPU (s), run at 9ec29f0 |
 |---|---|---|---|
-| conv_short | 4 corners, 254 cycles each | 4410 | tt 1079, ss_hot 1037 |
-| supply_step | 4 corners, 170 cycles each | 2869 | |
-| conv_full | tt, 278 cycles | 1120 | |
-| offset | 30 samples at tt | 825 | |
-| testmode | tt, 134 cycles | 683 | 683 |
-| settle | 4 corners | 291 | ss_hot 59 |
-| comparator_offset | 30 samples at tt | 243 | |
-| comparator | 4 corners | 196 | |
-| phasegen | 4 corners | 181 | 235 |
-| supply | tt | 56 | |
-| leak | 4 corners | 50 | |
-| startup | 4 corners, two ramps each | 35 | |
-| ratio (integrator configuration) | 4 corners | 24 | |
-| mismatch | 30 samples at tt | 17 | |
-| ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 11 | |
+| conv_short | 4 corners, 254 cycles each | 5357 | 4410 |
+| agree | 4 corners, six block decks and 302 cycles each | 4357 | |
+| supply_step | 4 corners, 170 cycles each | 3440 | 2869 |
+| conv_full | tt, 278 cycles | 1336 | 1120 |
+| offset | 30 samples at tt | not recorded | 825 |
+| settle | 4 corners | not recorded | 291 |
+| comparator | 4 corners | 273 | 196 |
+| comparator_offset | 30 samples at tt | not recorded | 243 |
+| phasegen | 4 corners | 221 | 181 |
+| supply | tt | 69 | 56 |
+| startup | 4 corners, two ramps each | 53 | 35 |
+| leak | 4 corners | not recorded | 50 |
+| ratio (integrator configuration) | 4 corners | 26 | 24 |
+| mismatch | 30 samples at tt | not recorded | 17 |
+| ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | not recorded | 11 |
+| inl | 2 corners, six block decks and six model runs each | about 180 (work-tree runs) | |
+| flow | once, two cores | 630 (work-tree run) | |
+| testmode | folded into agree | | 683 |
 
-The logic bench took 2.1 s of wall time under `signoff sim` and 0.7 s of CPU in its own
-runs (the reset test 0.01 s, the exact and nominal runs 0.3 s each). The flow bench took 6.9 minutes of wall time and 10.5 CPU-minutes (10.2 user, 0.3
-system) on two cores in the run named under Logic, 5.5 of them in detailed routing and
-3.1 in the global-routing stage, nearly all in its repair pass over the 875 nets, which
-finds nothing to repair.
+The agree bench's channel run took 845 s at tt in a work-tree run on a lightly loaded
+machine (2.8 s a cycle), against 3.8 to 4.4 s a cycle for the channel decks in the loaded
+CI runs. The logic bench took 0.7 s of CPU, and the tests of tests/ together about 8 s.
+The flow took 10.5 CPU-minutes on two cores, 5.5 of them in detailed routing and 3.1 in
+the global-routing stage, nearly all in its repair pass over the 875 nets, which finds
+nothing to repair.
 
-The channel benches cost 3.8 to 6 s of CPU per clock cycle depending on corner and load
-(conv_short at tt: 3.84 s). The last column comes from single `signoff sim` runs in the
-work tree on 2026-12-21, after the p2 NOR was fed from the clock pin and the level buffers
-became buf_1. Those runs shared the machine with other jobs, and the same deck varied by up
-to 20% from run to run, so only runs started together compare. Run that way, the full
-conv_short deck at tt took 4.44 s a cycle against 4.70 s for the unchanged channel (6%), and
-20-cycle copies of it saved 9% at tt and 7% at ss_hot. phasegen's kit cells are more than
-half of the cost, and the rest of the record is in doc/notes/channel-cpu-per-cycle.md.
-A maximum step of 100 ns saved 17% but let the solver flip the comparator's latch
-(doc/notes/latch-flip-on-long-steps.md), so the decks keep the default. Starting the block
-decks earlier also saved time but measured a channel still waking up, so their warm-up
-cycles stay. The test-mode deck folds into the model agreement bench of the
-next step, which gives back about 11 CPU-minutes.
+What was tried to cut the CPU a cycle is in doc/notes/channel-cpu-per-cycle.md. A maximum
+step of 100 ns saved 17% but let the solver flip the comparator's latch
+(doc/notes/latch-flip-on-long-steps.md), `set xtrtol=7` saved 40% but loosened the error
+control that found a real latch race, and `.option bypass` changed a decision, so the decks
+keep ngspice's defaults.
 
 ## Production test
 
@@ -309,18 +291,20 @@ tclsh tester/tester.tcl -quick -record tests/cases/tester/quick.txt
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the drawn core and the sequencer, and runs a typical short conversion of 0, +0.6 and -0.6 V on transistors at tt (about 17 CPU-minutes) |
-| `make test` | builds everything and runs the whole check: the measurement tests and `signoff run` on each configuration in signoff/ |
+| `make` | builds the netlists, the drawn core, the sequencer and the model, then runs short conversions of 0, +0.6 and -0.6 V on transistors at tt, printing a line as each conversion ends and a table of input, Qupper, Qlower, result and error at the end (about 16 CPU-minutes; 1129 s of wall time in a run of 2026-12-21 on a loaded machine) |
+| `make test` | builds everything and runs the whole check: every test of tests/ and `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
+| `make noise` | the noise estimate of the datasheet at the four corners |
+| `make plots`, `make datasheet` | after a whole `signoff run` of the channel, the datasheet's curves and its results tables |
 | `make picture` | redraws doc/integrator_layout.png from the GDS |
-| `make logic` | builds the reset test and the logic bench for Icarus |
+| `make logic`, `make model` | builds the reset test and the logic bench, or the model's agreement and INL benches |
 | `make flow` | runs the sequencer through the OpenROAD flow and prints its slack and violations |
 
 The project needs these tools on the machine: `signoff` (the sign-off command), xschem,
 Magic, ngspice 45 with its XSPICE code models and the Icarus shim for d_cosim, Icarus
-Verilog, tclsh with tcltest, GNU make, GNU patch, Yosys with read_slang, OpenROAD and
+Verilog, Verilator (for the INL bench), tclsh with tcltest, GNU make, GNU patch, Yosys with read_slang, OpenROAD and
 OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (for the flow's GDS merge, and its
-Python module for `make picture`), and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line
+Python module for `make picture`), Python's matplotlib for `make plots` only, and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, signoff/pending, which `.ci/run` prints.
 
@@ -334,10 +318,11 @@ that failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | spice/sequencer.spice | the sequencer inside ngspice (d_cosim with its bridges) |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | tester/ | the tester procedure, its pin access and the model harness |
-| benches/ | ngspice decks, one for each bench of the configurations, and the logic benches with their runner |
+| benches/ | ngspice decks, one for each bench of the configurations, the measurement control files that they source (\*.ctl), the model benches' script and the logic benches with their runner |
+| model/ | the real-number model, its agreement and INL testbenches and the INL judge |
 | flow/ | the sequencer's OpenROAD flow configuration, constraints, run script and timing script |
 | signoff/ | the channel and integrator configurations, the locked limits copies and the pending list |
 | crossings/ | the configuration of the crossings run |
-| doc/ | design review table, crossings record, design notes and the layout picture |
+| doc/ | the datasheet with its curves, design review table, crossings record and design notes |
 | tests/ | tests of the project's own measurement scripts with their cases, and the planted faults |
-| tools/layout_png.py | draws the layout picture from the GDS |
+| tools/ | the layout picture, the datasheet's curves and results tables, and `make run`'s progress and table |

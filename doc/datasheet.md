@@ -142,6 +142,47 @@ in its reference.
 ## Results
 
 <!-- BEGIN RESULTS -->
+These tables are written by tools/datasheet.tcl from spec/values.csv and spec/table.md of
+the clean-clone CI run of 2026-12-21 at commit cf6aa01 (.ci/run, empty HOME). Edit the generator, not the tables.
+
+Channel (signoff/cicstep.toml):
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Origin | Status |
+|---|---|---|---|---|---|---|---|---|
+| OTA DC gain | ≥ 66 | dB | 76.18 | 75.15 | 74.57 | 75.41 | schematic, drawn integrator extracted | met on the schematic |
+| OTA phase margin, integrating phase | ≥ 60 | deg | 78.78 | 79.88 | 79.58 | 78.13 | schematic, drawn integrator extracted | met on the schematic |
+| OTA phase margin, sampling phase | ≥ 45 | deg | 74.34 | 72.47 | 74.22 | 74.05 | schematic, drawn integrator extracted | met on the schematic |
+| Common-mode loop phase margin, worse of the two phases | ≥ 45 | deg | 85.58 | 86.38 | 88.35 | 84.84 | schematic, drawn integrator extracted | met on the schematic |
+| Bias start-up after a supply ramp | ≤ 20 | us | 9 | 8 | 9 | 9 | schematic, drawn integrator extracted | met on the schematic |
+| Full Vr1 step, error from 400 ns to the end of the phase | ≤ 0.05 | % | 3.751e-05 | 3.751e-05 | 0.0001126 | 3.751e-05 | schematic, drawn integrator extracted | met on the schematic |
+| Short conversion error at -0.6 and +0.6 V, zero-input result subtracted | ≤ 5 | mV | 0 | 0 | 0 | 0 | schematic, drawn integrator extracted | met on the schematic |
+| Full 274-cycle conversion error at +0.45 V | ≤ 2 | mV | 0 |  |  |  | schematic, drawn integrator extracted | met on the schematic |
+| Untrimmed input offset, mean and three sigma | -10 to 10 | mV | -4.625 to 6.554 (mean ± 3σ of 30) |  |  |  | schematic, drawn integrator extracted | met on the schematic |
+| Supply current during conversion | ≤ 0.4 | mA | 0.09619 |  |  |  | schematic, drawn integrator extracted | met on the schematic |
+| Result shift for a 100 mV supply step in a short conversion (stretch) | ≤ 2 | mV | 0 | 0 | 0 | 0 | schematic, drawn integrator extracted | met on the schematic (stretch) |
+| INL over +-0.7 V after the test-mode K, K off by up to 20% | ≤ 0.8 | mV |  | 0.2216 | 0.2123 |  | model, block runs on the schematic cells and the drawn array | met on the schematic |
+| INL stretch (stretch) | ≤ 0.4 | mV |  | 0.2216 | 0.2123 |  | model, block runs on the schematic cells and the drawn array | met on the schematic (stretch) |
+| Model against transistors, short conversion combined result | ≤ 1 | LSB | 0.1248 | 0 | 0 | 0 | transistors against the model | met on the schematic |
+| Model against transistors, 128-cycle test-mode count | ≤ 2 | counts | 0 | 0 | 0 | 0 | transistors against the model | met on the schematic |
+| Sequencer bench failures | ≤ 0 | failures | 0 |  |  |  | RTL in Icarus | met |
+| Unknown outputs after reset | ≤ 0 | outputs | 0 |  |  |  | RTL in Icarus | met |
+| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 | ns | 295.2 |  |  |  | OpenROAD flow on sky130hd | met |
+| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 | ns | 0.2651 |  |  |  | OpenROAD flow on sky130hd | met |
+| Routing violations | ≤ 0 | violations | 0 |  |  |  | OpenROAD flow on sky130hd | met |
+| 128-cycle test-mode count against L·K from the drawn array's capacitors | ≤ 2 | counts | 0.2458 | 0.222 | 0.2578 | 0.2703 | transistors against the model | met on the schematic |
+| OTA DC gain, fast transistors at 125 C and 1.62 V, the crossing where it first fell short | ≥ 66 | dB |  |  |  | 67.28 | schematic, drawn integrator extracted | met on the schematic |
+| Integrator leak per idle cycle, from the summing-node error of a preloaded residue | ≤ 420 | ppm | 123.4 | 138.7 | 152.5 | 134.4 | schematic, drawn integrator extracted | met on the schematic |
+| K of every mismatch sample within 20% of nominal, the range over which the INL row holds | -20 to 20 | % | 2.518 to 3.077 (30 samples) |  |  |  | schematic, drawn integrator extracted | met |
+| Comparator input offset under mismatch, mean and three sigma | -45 to 45 | mV | -36.88 to 37.28 (mean ± 3σ of 30) |  |  |  | schematic | met on the schematic |
+| Non-overlap gap between the bottom-plate phases and the next phase | ≥ 3 | ns | 6.05 | 9.958 | 7.959 | 4.528 | schematic | met on the schematic |
+| Input-bank switch states against the latched enable: ins only while enabled, never with inx | ≤ 0 | states | 0 | 0 | 0 | 0 | schematic | met on the schematic |
+| Wrong comparator decisions for a 1 mV input | ≤ 0 | errors | 0 | 0 | 0 | 0 | schematic | met on the schematic |
+
+Drawn integrator (signoff/integrator.toml):
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Origin | Status |
+|---|---|---|---|---|---|---|---|---|
+| Input bank against DAC1 charge for equal steps on the extracted array, as the conversion error that it gives at 0.6 V | -2.5 to 2.5 | mV | -0.002975 | -0.002588 | -0.001647 | -0.003163 | extracted | met |
 <!-- END RESULTS -->
 
 ## Mismatch
