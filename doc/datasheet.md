@@ -135,9 +135,29 @@ within 9 µs (startup bench, every corner, from a 100 µs and a 1 µs ramp), whi
 channel idles in reset. Wait at least 10 µs before the first start.
 
 The VCM and VCMI tap string across the references draws about 12 µA from them, so behind
-a 20 Ω buffer Vr1 at the pins sits 0.39 to 0.56 mV low (transfer bench, vr1_v 0.79944 to
-0.79961 V at the four corners). That is a gain error of about 0.06% that the model carries
-in its reference.
+a 20 Ω buffer Vr1 at the pins sits 0.39 to 0.56 mV low (0.79944 to 0.79961 V at the four
+corners, from the transfer block runs of the agree bench in the CI run named under
+Results). That is a gain error of about 0.06% that the model carries in its reference.
+
+## Model parameters
+
+The model takes these figures from the block runs of the agree bench at each corner, in
+the CI run named under Results (schematic cells, drawn array extracted).
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| K (DAC2/DAC1 charge) | 0.1231 | 0.1233 | 0.1230 | 0.1229 |
+| Cin/Cr1 charge ratio - 1 | -5.0e-6 | -4.3e-6 | -3.1e-6 | -5.3e-6 |
+| OTA DC gain, p2 network (dB) | 76.2 | 75.2 | 74.6 | 75.4 |
+| Transfer time constant (ns) | 12.3 | 12.5 | 15.3 | 9.9 |
+| Steepest transfer slope (V/µs) | 18.3 | 17.8 | 15.8 | 21.6 |
+| Vr1 at the pins (V) | 0.79953 | 0.79957 | 0.79961 | 0.79944 |
+| Leak a cycle (ppm) | 124 | 139 | 152 | 135 |
+| Systematic input offset (mV) | 0.42 | 0.064 | -0.067 | 0.062 |
+| Systematic comparator offset (mV) | -0.30 | -0.30 | -0.30 | -0.30 |
+
+The comparator offset search steps by 3 mV, so its systematic figure only says that the
+offset lies within ±1.5 mV of -0.3 mV.
 
 ## Results
 
