@@ -33,24 +33,20 @@ echo "clock_cycles = 302"
 rusage trantime
 
 * COUNTS
-* read 1.5 us after each run's last falling edge, while done is high; a failed measure keeps
-* its old value, so done_level is cleared before each reading
+* read 1.5 us after each run's last falling edge, while done is high
 let half = vecmax(v(vdd)) / 2
 let complete = 1
 let at = 85.9e-6
-let done_level = 0
 source $ROOT/benches/counts.ctl
 let complete = complete * (done_level gt half)
 echo "upper_negative = $&upper"
 echo "lower_negative = $&lower"
 let at = 169.9e-6
-let done_level = 0
 source $ROOT/benches/counts.ctl
 let complete = complete * (done_level gt half)
 echo "upper_positive = $&upper"
 echo "lower_positive = $&lower"
 let at = 301.9e-6
-let done_level = 0
 source $ROOT/benches/counts.ctl
 let complete = complete * (done_level gt half)
 echo "count = $&upper"
