@@ -16,7 +16,8 @@ DAC2, whose step is K·Vr1 with K nominally 0.125, and counts Qlower. The input 
 and the sequencer forms the corrected result 4096·Qupper + k_word·Qlower from the K word
 that the tester wrote, so Vin = result·Vr1/(4096·N). DAC2's small step comes from one
 unit capacitor behind a series split, and the parasitic on the split node moves K by a
-few percent (0.1229 to 0.1233 in the drawn array). A test mode measures K on the chip.
+few percent (0.1229 to 0.1233 over the four corners in the extracted array, ratio bench of
+the CI run named under Results). A test mode measures K on the chip.
 
 ## Block diagram
 
@@ -103,7 +104,9 @@ An input beyond ±0.7 V still converts as long as the loop stays bounded, up to 
 ±Vr1·Cr1/Cin = ±0.8 V. Beyond that every decision of step 1 has one sign, Qupper stops at
 +255 or -257 (the first decision after reset sees an empty integrator and counts down) and
 Qlower at ±16, so the result saturates and never wraps. For k_word = 512 the model stops at
-+1,052,672 and -1,060,864 (+0.804 V and -0.809 V). The counters
++1,052,672 and -1,060,864 (+0.804 V and -0.809 V) in an Icarus run of model/cicstep_model.sv
+at its nominal parameters on 2026-12-21, and the logic bench holds every input past ±Vr1 to
+that saturation. The counters
 cannot overflow, because Qupper needs 10 bits with sign and has 12.
 
 ## Test mode and K calibration
@@ -111,7 +114,9 @@ cannot overflow, because Qupper needs 10 bits with sign and has 12.
 With tm high, the input bank stays off and DAC2 is applied with a fixed polarity as the
 input while DAC1 feeds back by D. The sequencer runs L/2 cycles with DAC2 positive, resets
 the integrator for one cycle, and runs L/2 cycles with DAC2 negative while counting its
-decisions inverted, so the OTA offset cancels and the count is L·K within -2.25 to +1.75.
+decisions inverted, so the OTA offset cancels and the count is L·K within -2.25 to +1.75
+(the bound of the plan's review; the CI run named under Results measured 0.22 to 0.27
+counts from L·K on transistors at L = 128).
 A run takes L + 2 cycles, 1026 for L = 1024 and 130 for L = 128.
 
 The tester procedure (tester/tester.tcl) runs on every die:
@@ -131,7 +136,8 @@ power-up, because a conversion before the first write carries an arbitrary word.
 ## Power-up and the references
 
 After the supply has reached its final value the bias and the output common mode settle
-within 9 µs (startup bench, every corner, from a 100 µs and a 1 µs ramp), while the
+within 9 µs (startup bench of the CI run named under Results, schematic cells with the
+extracted array, every corner, from a 100 µs and a 1 µs ramp), while the
 channel idles in reset. Wait at least 10 µs before the first start.
 
 The VCM and VCMI tap string across the references draws about 12 µA from them, so behind
