@@ -43,7 +43,8 @@ handover of a conversion are over.
 The datasheet, doc/datasheet.md, holds every row of the specification with its figure at
 each corner, the timing, the K calibration, the mismatch spreads, a noise estimate and the
 main curves. The figures below come from the clean-clone CI run of `.ci/run` on 2026-12-21
-at commit cf6aa01 (empty HOME), which ended SIGNOFF OPEN for the channel, with every spec
+at commit cf6aa01 (empty HOME), and a second one at commit 4191f51 gave every figure again
+unchanged. Both ended SIGNOFF OPEN for the channel, with every spec
 row met and the one open item on the pending list, and SIGNOFF PASS for the drawn
 integrator. Transistor figures come from the schematic cells with the drawn integrator's
 extraction wherever a bench contains the integrator (capacitance only). The corners are tt
@@ -201,8 +202,10 @@ figures above stand in for it.
 ## CPU time
 
 The clean-clone CI run at commit cf6aa01 took 52.1 minutes of wall time on eight cores and
-297.5 CPU-minutes (294.8 user, 2.7 system), against the 200 CPU-minutes that a two-core
-machine allows within CI's 120 minutes. The budget is missed, and the miss stands in
+297.5 CPU-minutes (294.8 user, 2.7 system), and the one at commit 4191f51 (a comment and
+three redundant lines out of the agree deck) took 47.0 minutes and 281.2 CPU-minutes (278.6
+user, 2.6 system). Both are far over the 200 CPU-minutes that a two-core machine allows
+within CI's 120 minutes. The budget is missed, and the miss stands in
 signoff/pending as channel_cpu. The model agreement bench added about 300 transistor
 cycles at each of the four corners, and the leaner phase generator gave back only 6 to 9%
 of the CPU a cycle (doc/notes/channel-cpu-per-cycle.md). Earlier clean-clone runs of the

@@ -169,7 +169,7 @@ offset lies within ±1.5 mV of -0.3 mV.
 
 <!-- BEGIN RESULTS -->
 These tables are written by tools/datasheet.tcl from spec/values.csv and spec/table.md of
-the clean-clone CI run of 2026-12-21 at commit cf6aa01 (.ci/run, empty HOME). Edit the generator, not the tables.
+the clean-clone CI runs of 2026-12-21 at commits cf6aa01 and 4191f51 (.ci/run, empty HOME), whose figures are identical. Edit the generator, not the tables.
 
 Channel (signoff/cicstep.toml):
 
