@@ -93,6 +93,8 @@ let va = ac1.v(cmc2)
 let ib = ac1.i(v.xprc2.vi)
 let va_shunt = v(cmc2)
 set net = 2
+* analysis CPU time, read here because each sourced control file is a circuit of its own
+rusage time
 source $ROOT/benches/loop.ctl
 let vb = ac1.v(cmcx1)
 let va = ac1.v(cmc1)
@@ -110,6 +112,5 @@ echo "pm_p2_deg = $&pm_p2_deg"
 echo "pm_deg = $&pm_deg"
 echo "crossover_p1_mhz = $&cross_p1_mhz"
 echo "crossover_p2_mhz = $&cross_p2_mhz"
-rusage time
 .endc
 .end

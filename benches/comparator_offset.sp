@@ -26,7 +26,8 @@ xbufdb db 0 0 vddl vddl dbout sky130_fd_sc_hd__buf_2
 save v(d) v(cinp) v(cinn) v(vdd)
 tran 10n 32.2u
 
-source $ROOT/benches/comparator_offset.ctl
+* analysis CPU time, read here because each sourced control file is a circuit of its own
 rusage time
+source $ROOT/benches/comparator_offset.ctl
 .endc
 .end

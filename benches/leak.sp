@@ -86,7 +86,8 @@ while run < 2
 end
 
 * LEAK
-source $ROOT/benches/leak.ctl
+* analysis CPU time, read here because each sourced control file is a circuit of its own
 rusage time
+source $ROOT/benches/leak.ctl
 .endc
 .end

@@ -45,8 +45,9 @@ xrsw rsw rswb held_line on=0
 save i(vsum_p) i(vsum_n)
 tran 10n 7u
 
+* analysis CPU time, read here because each sourced control file is a circuit of its own
+rusage time
 source $ROOT/benches/mismatch.ctl
 
-rusage time
 .endc
 .end

@@ -32,7 +32,8 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
 .control
 save v(xdut.outp) v(xdut.outn)
 tran 10n 14.45u 4u
-source $ROOT/benches/offset.ctl
+* analysis CPU time, read here because each sourced control file is a circuit of its own
 rusage time
+source $ROOT/benches/offset.ctl
 .endc
 .end

@@ -132,6 +132,8 @@ let ib = (ac1.i(v.xprp2.vi)-ac1.i(v.xprn2.vi))/2
 let va_shunt = (v(sump2)-v(sumn2))/2
 set net = 2
 set crossing = 1
+* analysis CPU time, read here because each sourced control file is a circuit of its own
+rusage time
 source $ROOT/benches/loop.ctl
 
 * sampling network
@@ -160,6 +162,5 @@ echo "tau_ns = $&tau_ns"
 
 * LOOP GAIN CURVES, for the datasheet's plot
 wrdata loop_gain.txt loop2db loop2ph loop1db loop1ph
-rusage time
 .endc
 .end

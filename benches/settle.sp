@@ -37,7 +37,8 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
 .control
 save v(clk) v(xdut.outp) v(xdut.outn)
 tran 2n 8.45u 4.9u
-source $ROOT/benches/settle.ctl
+* analysis CPU time, read here because each sourced control file is a circuit of its own
 rusage time
+source $ROOT/benches/settle.ctl
 .endc
 .end

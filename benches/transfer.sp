@@ -45,7 +45,8 @@ vinen inen 0 1
 .control
 save v(outp) v(outn) v(vrefp) v(vrefn)
 tran 1n 4.6u 2u
-source $ROOT/benches/transfer.ctl
+* analysis CPU time, read here because each sourced control file is a circuit of its own
 rusage time
+source $ROOT/benches/transfer.ctl
 .endc
 .end
