@@ -43,67 +43,13 @@ set num_threads=1
 save v(vdd) v(clk) v(d) v(db) v(inp) v(inn) v(sinp) v(sinn) i(vdd)
 tran 0.1n 14.2u
 
-* DECISIONS
-meas tran vsup find v(vdd) at=1u
-let vhalf = vsup / 2
+* EXPECTED DECISIONS
+* one for each rising clock edge, and the 1 mV steps among them
 compose expect values 1 0 0 1 1 0 1 1 0 0 1 0 1 0
 compose small values 1 1 0 1 0 1 1 1 1 1 1 1 1 1
-let errors = 0
-let tdec = 0
-let kick = 0
-let kickcm = 0
-let vkick = (v(inp) - v(inn)) - (v(sinp) - v(sinn))
-let icm = (v(sinp) - v(inp) + v(sinn) - v(inn)) / 2 / 5k
-let k = 0
-while k < 14
-  let r = k + 1
-  meas tran tclk when v(clk)=$&vhalf rise=$&r
-  let tend = tclk + 400n
-  meas tran dfin find v(d) at=$&tend
-  meas tran dbfin find v(db) at=$&tend
-  let decision = dfin gt vhalf
-  if (decision ne expect[k]) or ((dbfin gt vhalf) eq decision)
-    let errors = errors + 1
-  end
-  if small[k] > 0
-    let window = (time gt tclk) * (time lt tend)
-    let off = window * (abs(v(d) - dfin) gt 0.1 * vsup)
-    let tlast = vecmax(time * off) - tclk
-    if tlast > tdec
-      let tdec = tlast
-    end
-    let tkick = tclk + 50n
-    meas tran kmax max vkick from=$&tclk to=$&tkick
-    meas tran kmin min vkick from=$&tclk to=$&tkick
-    meas tran qcm integ icm from=$&tclk to=$&tkick
-    if kmax > kick
-      let kick = kmax
-    end
-    if -kmin > kick
-      let kick = -kmin
-    end
-    if abs(qcm) > kickcm
-      let kickcm = abs(qcm)
-    end
-  end
-  let k = k + 1
-end
-let tdec_ns = tdec * 1e9
-echo "tdec_ns = $&tdec_ns"
-echo "errors = $&errors"
 
-* KICKBACK
-* Differential disturbance at the inputs and common-mode charge drawn through
-* the source resistance in the first 50 ns of each 1 mV decision.
-let kick_mv = kick * 1e3
-let kick_cm_fc = kickcm * 1e15
-echo "kick_mv = $&kick_mv"
-echo "kick_cm_fc = $&kick_cm_fc"
-
-* CURRENT
-meas tran iavg avg i(vdd) from=0.2u to=14.2u
-let idd_ua = -iavg * 1e6
-echo "idd_ua = $&idd_ua"
+* analysis CPU time, read here because each sourced control file is a circuit of its own
 rusage time
+source $ROOT/benches/comparator.ctl
 .endc
 .end
