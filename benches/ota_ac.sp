@@ -120,10 +120,6 @@ ac dec 20 1m 10g
 * loop gain from the two runs, half circuit
 let vb1 = (ac1.v(gp2)-ac1.v(gn2))/2
 let aota = (ac1.v(outp2)-ac1.v(outn2))/(2*vb1)
-let aotadb = db(aota)
-let aotamag = mag(aota)
-let gain_db = aotadb[0]
-echo "gain_db = $&gain_db"
 
 * integrating network
 let vb = vb1
@@ -144,21 +140,8 @@ let va_shunt = (v(sump1)-v(sumn1))/2
 set net = 1
 source $ROOT/benches/loop.ctl
 
-* unity-gain frequency as the gain-bandwidth product, |A| at 1 MHz times 1 MHz, because
-* the feedback network feeds the output past the OTA well above the crossover
-meas ac amag find aotamag at=1e6
-let pm_deg = margin2
-let pm_sample_deg = margin1
-let ugf_mhz = amag
-let crossover_mhz = fc2/1e6
-let crossover_sample_mhz = fc1/1e6
-let tau_ns = 1e9/(2*pi*fc2)
-echo "pm_deg = $&pm_deg"
-echo "pm_sample_deg = $&pm_sample_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "crossover_mhz = $&crossover_mhz"
-echo "crossover_sample_mhz = $&crossover_sample_mhz"
-echo "tau_ns = $&tau_ns"
+* OTA gain, gain-bandwidth and the figures of both loops
+source $ROOT/benches/ota_ac.ctl
 
 * LOOP GAIN CURVES, for the datasheet's plot
 wrdata loop_gain.txt loop2db loop2ph loop1db loop1ph
