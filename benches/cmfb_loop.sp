@@ -102,15 +102,6 @@ let ib = ac1.i(v.xprc1.vi)
 let va_shunt = v(cmc1)
 set net = 1
 source $ROOT/benches/loop.ctl
-let pm_p2_deg = margin2
-let pm_p1_deg = margin1
-let pm_deg = min(pm_p1_deg, pm_p2_deg)
-let cross_p2_mhz = fc2/1e6
-let cross_p1_mhz = fc1/1e6
-echo "pm_p1_deg = $&pm_p1_deg"
-echo "pm_p2_deg = $&pm_p2_deg"
-echo "pm_deg = $&pm_deg"
-echo "crossover_p1_mhz = $&cross_p1_mhz"
-echo "crossover_p2_mhz = $&cross_p2_mhz"
+source $ROOT/benches/cmfb_loop.ctl
 .endc
 .end
