@@ -52,25 +52,8 @@ while run < 2
   let stop = ramp_now + 40e-6
   tran 10n $&stop
 
-  * SAMPLES
-  * one sample a cycle, late in p1, so that switching spikes stay out
-  let cycles = floor(stop / 1e-6) - 1
-  let bias_ua = vector(cycles)
-  let ota_ua = vector(cycles)
-  let cm_v = vector(cycles)
-  let cycle = 0
-  while cycle < cycles
-    let at = cycle * 1e-6 + 450e-9
-    meas tran sample_bias find i(vbias_meas) at=$&at
-    meas tran sample_ota find i(vota_meas) at=$&at
-    meas tran sample_outp find v(outp) at=$&at
-    meas tran sample_outn find v(outn) at=$&at
-    let bias_ua[cycle] = 1e6 * sample_bias
-    let ota_ua[cycle] = 1e6 * sample_ota
-    let cm_v[cycle] = (sample_outp + sample_outn) / 2
-    let cycle = cycle + 1
-  end
-
+  * SAMPLES AND SETTLING
+  source $ROOT/benches/startup_samples.ctl
   source $ROOT/benches/startup.ctl
   let run = run + 1
 end
