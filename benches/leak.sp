@@ -65,23 +65,7 @@ while run < 2
     reset
   end
   tran 10n 16u
-  let y = v(outn) - v(outp)
-  let error = v(sump) - v(sumn)
-  let cycle = 6
-  while cycle < 16
-    let at = cycle * 1e-6 + 0.99e-6
-    * A sample whose meas failed is not counted, because the let that counts it fails.
-    unlet y_end
-    unlet error_end
-    meas tran y_end find y at=$&at
-    meas tran error_end find error at=$&at
-    let residues[count] = y_end
-    let errors[count] = error_end
-    let count = count + (y_end gt -1e30) * (error_end gt -1e30)
-    let cycle = cycle + 1
-  end
-  let held_mv = 1000 * y_end
-  echo "residue_mv_$&run = $&held_mv"
+  source $ROOT/benches/leak_samples.ctl
   let run = run + 1
 end
 

@@ -43,6 +43,75 @@ test sample-lost {a count short of the samples gives no figure} -body {
     leak samples 1
 } -result {missing missing missing}
 
+# SAMPLING
+# Runs benches/leak_samples.ctl, or a patched copy, after each of two runs of 16 us as the
+# deck does, the second with the preload's sign swapped, and then benches/leak.ctl. In
+# cycle k the residue y = outn - outp holds 0.15 - 0.002 k V times the sign from 0.6 us into
+# the cycle, and from 0.45 to 0.55 us it reads twice the level then held, as a switching
+# spike might. The summing-node error sump - sumn is -1.5e-4 times the held residue plus
+# 2 uV, so every sample at 0.99 us gives the fit of the test symmetric, and the residue held
+# at the end of cycle 15 is 120 mV. The second run stops at the time given, and a node in
+# leave is not driven.
+proc sampled {name {patch {}} {stop 16u} {leave {}}} {
+    set ctl [file join $::root benches leak_samples.ctl]
+    if {$patch ne ""} {
+        set ctl [file join $::root build tests leak [file rootname $patch].ctl]
+        file mkdir [file dirname $ctl]
+        exec patch -s -o $ctl [file join $::root benches leak_samples.ctl] \
+            [file join $::root tests cases leak $patch]
+        append name .[file rootname $patch]
+    }
+    set held {0 0.15}
+    set slope {0 -2.25e-5}
+    for {set k 0} {$k < 16} {incr k} {
+        set level [expr {0.15 - 0.002 * $k}]
+        set previous [expr {$k == 0 ? 0.15 : 0.15 - 0.002 * ($k - 1)}]
+        lappend held ${k}.449u $previous ${k}.45u [expr {2 * $previous}] ${k}.55u [expr {2 * $previous}] \
+            ${k}.551u $previous ${k}.6u $previous ${k}.601u $level
+        lappend slope ${k}.6u [expr {-1.5e-4 * $previous}] ${k}.601u [expr {-1.5e-4 * $level}]
+    }
+    set deck [list "* leak_samples.ctl, $name" ".param preload=0.45" \
+        "vheld held 0 pwl([join $held])" "vslope slope 0 pwl([join $slope])" \
+        "boutp outp 0 v = 0.8 - preload / 0.45 * v(held) / 2" \
+        "boutn outn 0 v = 0.8 + preload / 0.45 * v(held) / 2" \
+        "bsump sump 0 v = 0.5 + (preload / 0.45 * v(slope) + 2e-6) / 2"]
+    if {"sumn" ni $leave} {
+        lappend deck "bsumn sumn 0 v = 0.5 - (preload / 0.45 * v(slope) + 2e-6) / 2"
+    }
+    lappend deck .control "save v(outp) v(outn) v(sump) v(sumn)" \
+        "let residues = vector(20)" "let errors = vector(20)" "let count = 0" \
+        "let run = 0" "tran 10n 16u" "source $ctl" \
+        "let run = 1" "alterparam preload = -0.45" reset "tran 10n $stop" "source $ctl" \
+        "source [file join $::root benches leak.ctl]" .endc .end
+    set output [run_deck leak $name $deck]
+    return [concat [printed_figures $output {residue_mv_0 residue_mv_1} %.3f] \
+        [printed_figures $output {leak_ppm summing_offset_uv loop_gain_db} %.3f]]
+}
+
+test sampled {samples at 0.99 us of cycles 6 to 15 in both runs} -body {
+    sampled sampled
+} -result {120.000 -120.000 118.750 2.000 76.478}
+
+# MISSING SAMPLES
+test sampled-no-sumn {no sumn gives no leak} -body {
+    sampled no_sumn {} 16u sumn
+} -result {120.000 -120.000 missing missing missing}
+
+test sampled-short-run {a second run that stops at 12.5 us gives no leak and no residue} -body {
+    sampled short_run {} 12.5u
+} -result {120.000 missing missing missing missing}
+
+# PLANTED BUGS
+# At 0.495 us every residue reads twice the level held in the cycle before, beside the error
+# of that level, so the slope halves: 59.375 ppm and 20 log10(1/0.75e-4) = 82.499 dB.
+test bug-sample-time {samples taken at half the time, in the spikes, are caught} -body {
+    lrange [sampled sampled sample_time.patch] 2 end
+} -result {59.375 2.000 82.499}
+
+test bug-error-sign {a summing-node error with its sign swapped is caught} -body {
+    lrange [sampled sampled error_sign.patch] 2 end
+} -result {-118.750 -2.000 76.478}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
