@@ -17,11 +17,13 @@ proc run_deck {folder name lines} {
     return $output
 }
 
-# The figures printed as "name = value", each formatted, or missing
+# The figures printed as "name = value", each formatted, or missing. Only a finite decimal
+# counts: Tcl takes nan and inf as doubles.
 proc printed_figures {output names {format %g}} {
     set result {}
     foreach name $names {
-        if {[regexp -line "^$name = (\\S+)$" $output -> value] && [string is double -strict $value]} {
+        if {[regexp -line "^$name = (\\S+)$" $output -> value]
+            && [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             lappend result [format $format $value]
         } else {
             lappend result missing
