@@ -112,3 +112,43 @@ control pair is one gate and one inverter, and the core has two NORs, two NANDs,
 inverters and five drivers. A fifth of the iterations come from the step cap between the
 edges, and the cost of the rest follows the number of transistors. Reaching 30% would take a cheaper phase
 generator model or looser time-step control, and we have used neither.
+
+## A step cap of 20 ns
+
+A later try raised the tstep of the four channel decks, and with it the largest step, from
+10 to 20 ns. The error control is unchanged, so the steps at the edges stay as they were.
+The short runs below are the deck that signoff had composed for conv_short at tt in the
+clean-clone CI run at 4191f51, cut at 30.2 µs, each pinned to a core of its own. Each group
+of four was started together. The last column is outn - outp at the end.
+
+| Group | Try | Iterations | Accepted | Rejected | Analysis (s) | Integrator (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 10 ns (base) | 47455 | 9128 | 2425 | 106.5 | -1.353 |
+| 1 | 20 ns | 44149 | 7833 | 2405 | 94.6 | -1.228 |
+| 1 | 10 ns, Sparse 1.3 in place of KLU | 46988 | 9136 | 2436 | 144.1 | -1.084 |
+| 1 | 10 ns, `method=gear` | 60110 | 12274 | 3726 | 137.2 | -0.418 |
+| 2 | 10 ns (base) | 47455 | 9128 | 2425 | 121.9 | -1.353 |
+| 2 | 20 ns | 44149 | 7833 | 2405 | 116.8 | -1.228 |
+| 2 | 30 ns | 43137 | 7418 | 2424 | 101.9 | -1.427 |
+| 2 | 50 ns | 41930 | 7061 | 2419 | 111.6 | -0.891 |
+
+- The cap removes accepted points between the edges only. The rejections, which all fall
+  at the edges, stay at about 2400, so 50 ns saves 12% of the iterations and no more.
+- The integrator moved by 0.13 mV at 20 ns, against 0.27 mV when only the linear solver
+  changed. Both are the deck's own numerical spread, far below a decision's 12.5 mV step.
+- Gear integration took 27% more iterations and stays out.
+
+The whole decks at 20 ns, run with `signoff sim` in a work tree on 2026-12-21 (schematic
+cells, extracted integrator), against the clean-clone CI run at 4191f51 at 10 ns:
+
+| Bench, corner | Codes | Residue-corrected figure (mV), 20 ns against 10 ns | Edge margin (ns), 20 ns against 10 ns |
+|---|---|---|---|
+| conv_short, tt | the same | error 1.950 against 1.934 | 3.84 against 3.94 |
+| conv_short, ss_hot | the same | error 1.739 against 1.747 | 5.48 against 5.29 |
+| supply_step, ff_cold | the same, shift 0 | shift 0.201 against 0.195 | 4.06 against 4.69 |
+| agree, tt | the same, test-mode count 16 | every printed figure the same | |
+
+The edge margins measure the solver's latch flip in the gap (latch-flip-in-the-gap.md)
+and move either way. We kept 20 ns. The last 5% that 50 ns offers comes nearer to the
+100 ns at which the latch flipped before the comparator was clocked
+(latch-flip-on-long-steps.md).

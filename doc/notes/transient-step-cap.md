@@ -8,3 +8,6 @@ Fix: a tstep of 10 ns (2 ns in the settle deck) and the KLU solver in the channe
 The step control still resolves every edge. On development copies of the supply deck at tt
 this took the channel from 2.4 to 1.8 CPU seconds a cycle with the same current to 4
 digits.
+
+The four channel decks later moved to a tstep of 20 ns, which left their codes unchanged
+and saved 7% of the Newton iterations (channel-cpu-per-cycle.md).
