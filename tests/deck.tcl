@@ -50,7 +50,10 @@ proc deck_lines {bench elements} {
             if {$inside} { lappend lines $line }
             continue
         }
-        set inside [expr {[lindex $line 0] in $elements}]
+        # the first word by pattern, because a deck line need not be a Tcl list
+        set first ""
+        regexp {^(\S+)} $line -> first
+        set inside [expr {$first in $elements}]
         if {$inside} { lappend lines $line }
     }
     close $f
