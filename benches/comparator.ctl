@@ -81,5 +81,10 @@ end
 * CURRENT
 meas tran iavg avg i(vdd) from=0.2u to=14.2u
 let idd_ua = -iavg * 1e6
-echo "idd_ua = $&idd_ua"
+* meas clips its window at the end of a short run and still averages, so the current
+* stands only when the run reached 14.2 us
+let run_end = time[length(time) - 1]
+if run_end ge 14.2u
+  echo "idd_ua = $&idd_ua"
+end
 .endc

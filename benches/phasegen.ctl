@@ -106,5 +106,10 @@ echo "bp_delay_ns = $&bp"
 echo "ctl_margin_ns = $&margin"
 echo "bank_wrong_states = $&wrong"
 echo "edge_ns = $&edge"
-echo "idd_ua = $&idd"
+* meas clips its window at the end of a short run and still averages, so the current
+* stands only when the run reached 6 us
+let run_end = time[length(time) - 1]
+if run_end ge 6u
+  echo "idd_ua = $&idd"
+end
 .endc

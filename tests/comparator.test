@@ -114,6 +114,10 @@ test short-run {a run that ends before the last clock edge gives no decision fig
     lrange [comparator good {} 13.15u] 0 3
 } -result {missing missing missing missing}
 
+test short-run-current {a run that ends at 13.15 us gives no current} -body {
+    lindex [comparator good {} 13.15u] 4
+} -result missing
+
 # PLANTED BUGS
 test bug-error-sense {wrong decisions counted with the sense swapped are caught} -body {
     lindex [comparator good error_sense.patch] 1

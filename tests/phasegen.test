@@ -128,6 +128,10 @@ test short-run {a run that ends at 5.1 us gives no margin and no state count} -b
     lmap index {2 3} { lindex [phasegen good {} 5.1u] $index }
 } -result {missing missing}
 
+test short-run-current {a run that ends at 5.1 us gives no current} -body {
+    lindex [phasegen good {} 5.1u] 5
+} -result missing
+
 # PLANTED BUGS
 test bug-gap-sign {the rising-edge gap taken the wrong way round is caught} -body {
     lindex [phasegen good gap_sign.patch] 0
