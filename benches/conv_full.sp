@@ -29,29 +29,18 @@ echo "clock_cycles = 278"
 
 * COUNTS
 let half = vecmax(v(vdd)) / 2
+let cycles = 256
+let complete = 1
 let at = 277.9e-6
 source $ROOT/benches/counts.ctl
 echo "upper = $&upper"
 echo "lower = $&lower"
-
-* Vin = (Qupper + K Qlower) Vr1 / N at the nominal K = 0.125
-let result_mv = 1000 * (upper + 0.125 * lower) * 0.8 / 256
-let error_mv = abs(result_mv - 450)
-echo "result_mv = $&result_mv"
-
-* RESIDUE-CORRECTED RESULT
-* +0.45 V sits on a code centre, so the row reads 0 for any analog error under half a step
 let residue_at = 276.99e-6
 source $ROOT/benches/residue.ctl
-let residue_result_mv = 1000 * ((upper + 0.125 * lower) * 0.8 + residue) / 256
-let residue_error_mv = abs(residue_result_mv - 450)
-echo "residue_result_mv = $&residue_result_mv"
-if done_level gt half
-  echo "error_mv = $&error_mv"
-  echo "residue_error_mv = $&residue_error_mv"
-else
-  echo "the conversion was not done at its reading"
-end
+source $ROOT/benches/conversion.ctl
+
+* RESULT
+source $ROOT/benches/conv_full.ctl
 
 * LEVEL AND DECISION EDGES
 source $ROOT/benches/edges.ctl

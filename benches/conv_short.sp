@@ -34,59 +34,24 @@ rusage trantime
 * COUNTS
 * read 1.5 us after each conversion's last falling edge, while done is high
 let half = vecmax(v(vdd)) / 2
+let cycles = 64
 let complete = 1
 let reading = 0
 while reading < 3
   let at = 85.9e-6 + reading * 84e-6
   source $ROOT/benches/counts.ctl
-  if done_level lt half
-    echo "conversion $&reading was not done at its reading"
-    let complete = 0
-  end
   echo "upper_$&reading = $&upper"
   echo "lower_$&reading = $&lower"
-
-  * Vin = (Qupper + K Qlower) Vr1 / N at the nominal K = 0.125
-  let estimate_$&reading = (upper + 0.125 * lower) * 0.8 / 64
   let residue_at = 84.99e-6 + reading * 84e-6
   source $ROOT/benches/residue.ctl
-  let corrected_$&reading = ((upper + 0.125 * lower) * 0.8 + residue) / 64
+  source $ROOT/benches/conversion.ctl
+  let estimate_$&reading = estimate
+  let corrected_$&reading = corrected
   let reading = reading + 1
 end
 
-* ERROR AFTER THE ZERO-INPUT CONVERSION
-let zero_mv = 1000 * estimate_0
-let positive_mv = 1000 * (estimate_1 - estimate_0)
-let negative_mv = 1000 * (estimate_2 - estimate_0)
-let error_positive = abs(positive_mv - 600)
-let error_negative = abs(negative_mv + 600)
-let error_mv = error_positive
-if error_negative > error_mv
-  let error_mv = error_negative
-end
-echo "zero_mv = $&zero_mv"
-echo "positive_mv = $&positive_mv"
-echo "negative_mv = $&negative_mv"
-
-* RESIDUE-CORRECTED RESULTS
-* The codes sit on code centres, so the row reads 0 for any analog error under half a step.
-* The residue left in the integrator shows what the code hides.
-let residue_zero_mv = 1000 * corrected_0
-let residue_positive_mv = 1000 * (corrected_1 - corrected_0)
-let residue_negative_mv = 1000 * (corrected_2 - corrected_0)
-let residue_error_mv = abs(residue_positive_mv - 600)
-if abs(residue_negative_mv + 600) > residue_error_mv
-  let residue_error_mv = abs(residue_negative_mv + 600)
-end
-echo "residue_zero_mv = $&residue_zero_mv"
-echo "residue_positive_mv = $&residue_positive_mv"
-echo "residue_negative_mv = $&residue_negative_mv"
-if complete
-  echo "residue_error_mv = $&residue_error_mv"
-end
-if complete
-  echo "error_mv = $&error_mv"
-end
+* RESULTS
+source $ROOT/benches/conv_short.ctl
 
 * LEVEL AND DECISION EDGES
 source $ROOT/benches/edges.ctl

@@ -37,33 +37,24 @@ echo "clock_cycles = 170"
 * COUNTS
 * read 1.5 us after each conversion's last falling edge, while done is high
 let half = vecmax(v(vdd)) / 2
+let cycles = 64
 let complete = 1
 let reading = 0
 while reading < 2
   let at = 85.9e-6 + reading * 84e-6
   source $ROOT/benches/counts.ctl
-  if done_level lt half
-    echo "conversion $&reading was not done at its reading"
-    let complete = 0
-  end
   echo "upper_$&reading = $&upper"
   echo "lower_$&reading = $&lower"
-
-  * Vin = (Qupper + K Qlower) Vr1 / N at the nominal K = 0.125
-  let estimate_$&reading = (upper + 0.125 * lower) * 0.8 / 64
   let residue_at = 84.99e-6 + reading * 84e-6
   source $ROOT/benches/residue.ctl
-  let corrected_$&reading = ((upper + 0.125 * lower) * 0.8 + residue) / 64
+  source $ROOT/benches/conversion.ctl
+  let estimate_$&reading = estimate
+  let corrected_$&reading = corrected
   let reading = reading + 1
 end
 
 * RESULT SHIFT
-let shift_mv = 1000 * abs(estimate_1 - estimate_0)
-let residue_shift_mv = 1000 * abs(corrected_1 - corrected_0)
-if complete
-  echo "shift_mv = $&shift_mv"
-  echo "residue_shift_mv = $&residue_shift_mv"
-end
+source $ROOT/benches/supply_step.ctl
 
 * LEVEL AND DECISION EDGES
 source $ROOT/benches/edges.ctl
