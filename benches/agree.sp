@@ -35,26 +35,10 @@ rusage trantime
 * COUNTS
 * read 1.5 us after each run's last falling edge, while done is high
 let half = vecmax(v(vdd)) / 2
-let complete = 1
-let at = 85.9e-6
-source $ROOT/benches/counts.ctl
-let complete = complete * (done_level gt half)
-echo "upper_negative = $&upper"
-echo "lower_negative = $&lower"
-let at = 169.9e-6
-source $ROOT/benches/counts.ctl
-let complete = complete * (done_level gt half)
-echo "upper_positive = $&upper"
-echo "lower_positive = $&lower"
-let at = 301.9e-6
-source $ROOT/benches/counts.ctl
-let complete = complete * (done_level gt half)
-echo "count = $&upper"
-if complete
-  echo "runs_done = 3"
-else
-  echo "a run was not done at its reading"
-end
+let at_negative = 85.9e-6
+let at_positive = 169.9e-6
+let at_count = 301.9e-6
+source $ROOT/benches/agree.ctl
 
 * INTEGRATOR OUTPUTS, for the datasheet's plot
 wrdata integrator_outputs.txt v(xdut.outp) v(xdut.outn)

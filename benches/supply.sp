@@ -32,9 +32,8 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
 .control
 save i(vsupply)
 tran 10n 25u 4u
-meas tran i_average avg i(vsupply) from=5u to=25u
-let idd_ma = -1000 * i_average
-echo "idd_ma = $&idd_ma"
+* analysis CPU time, read here because each sourced control file is a circuit of its own
 rusage time
+source $ROOT/benches/supply.ctl
 .endc
 .end
