@@ -1,0 +1,2 @@
+vsupply vdd 0 1.8
+rload vdd 0 18k

@@ -1,0 +1,2 @@
+vbattery vdd 0 1.8
+rload vdd 0 18k
