@@ -300,9 +300,9 @@ test step-no-residue {a conversion without a residue gives no shift} -body {
 
 # DECK READOUTS
 # The lines of each deck from its count reading to its results run on stand-in pins and
-# integrator outputs. Each row of a case drives one conversion to 86 us past the start of
-# its own 84 us slot (the last row to the end), which holds the deck's readings at 84.99
-# and 85.9 us into the slot. The residue r is 3 (outn - outp) about 0.8 V.
+# integrator outputs. Row k of a case holds from 84k + 2 us (the first from 0) to
+# 84k + 86 us (the last to the end of the run), around the deck's readings of run k. The
+# residue r is 3 (outn - outp), with both outputs placed about 0.8 V.
 set stops {conv_short 255u supply_step 171u conv_full 279u agree 303u}
 
 proc readout_lines {bench} {
