@@ -359,8 +359,8 @@ proc readout {bench case {patches {}} {changes {}}} {
     lappend deck .control "tran 100n $stop"
     foreach line [readout_lines $bench] {
         if {[dict exists $changes $line]} { set line [dict get $changes $line] }
-        if {[regexp {^source \$ROOT/benches/(\w+)\.ctl$} $line -> name]} {
-            set line "source [control_file $name $patches]"
+        if {[regexp {^(\s*)source \$ROOT/benches/(\w+)\.ctl$} $line -> indent name]} {
+            set line "${indent}source [control_file $name $patches]"
         }
         lappend deck $line
     }
@@ -373,6 +373,12 @@ proc readout {bench case {patches {}} {changes {}}} {
 test short-deck {conv_short.sp reads its three conversions} -body {
     figures [readout conv_short short] {upper_1 lower_1 upper_2 lower_2 error_mv residue_error_mv}
 } -result {49.000 -4.000 -49.000 2.000 12.500 11.750}
+
+# With K doubled the three conversions read -6.25, 600 and -606.25 mV, so the error is
+# 6.25 mV on the positive side.
+test bug-k-doubled-deck {K doubled in the deck's loop is caught} -body {
+    figures [readout conv_short short k_doubled.patch] error_mv
+} -result {6.250}
 
 test short-deck-not-done {conv_short.sp with done low at the second reading prints its counts and no result} -body {
     figures [readout conv_short short_not_done] {upper_1 zero_mv error_mv residue_error_mv}
