@@ -129,6 +129,15 @@ test bug-decision-sign {a decision time taken the wrong way round is caught} -bo
     lindex [comparator good decision_sign.patch] 0
 } -result 1.32e+04
 
+# The 3 mV bump of inp is the larger peak once the 5 mV of inn loses its sign.
+test bug-kick-sign {the negative kickback peak read without its sign is caught} -body {
+    lindex [comparator good kick_sign.patch] 2
+} -result 3
+
+test bug-current-sign {a supply current without its minus sign is caught} -body {
+    lindex [comparator good current_sign.patch] 4
+} -result -2
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -145,6 +145,18 @@ test bug-enable-sense {states counted against the enable inverted are caught} -b
     expr {[lindex [phasegen good enable_sense.patch] 3] > 0}
 } -result 1
 
+test bug-bp-sign {the p1 to p1d delay taken the wrong way round is caught} -body {
+    lindex [phasegen good bp_sign.patch] 1
+} -result -2
+
+test bug-edge-factor {a slowest edge twice too slow is caught} -body {
+    lindex [phasegen good edge_factor.patch] 4
+} -result 6.4
+
+test bug-current-sign {a supply current without its minus sign is caught} -body {
+    lindex [phasegen good current_sign.patch] 5
+} -result -1.5
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -45,27 +45,23 @@ foreach line [split [read $handle] \n] {
   }
 }
 close $handle
-foreach index {0 1 2} {
-  foreach key [list upper_$index lower_$index] {
-    if {![dict exists $figures $key]} {
-      puts stderr "the run printed no $key; see $log"
-      exit 1
-    }
+foreach key {upper_0 lower_0 upper_1 lower_1 upper_2 lower_2 zero_mv positive_mv negative_mv} {
+  if {![dict exists $figures $key]} {
+    puts stderr "the run printed no $key; see $log"
+    exit 1
   }
 }
 
-set zero [expr {([dict get $figures upper_0] + 0.125 * [dict get $figures lower_0]) * 800.0 / 64}]
+# The deck's own results: the zero-input result, then the others with it subtracted
 puts ""
 puts [format "%10s %8s %8s %12s %12s" "input mV" Qupper Qlower "result mV" "error mV"]
-foreach index {0 1 2} input $inputs {
-  set upper [dict get $figures upper_$index]
-  set lower [dict get $figures lower_$index]
-  set result [expr {($upper + 0.125 * $lower) * 800.0 / 64}]
-  set error [expr {$index ? $result - $zero - $input : $result - $input}]
-  puts [format "%10d %8d %8d %12.3f %12.3f" $input [expr {int($upper)}] [expr {int($lower)}] $result $error]
+foreach index {0 1 2} input $inputs key {zero_mv positive_mv negative_mv} {
+  set result [dict get $figures $key]
+  puts [format "%10d %8d %8d %12.3f %12.3f" $input [expr {int([dict get $figures upper_$index])}] \
+    [expr {int([dict get $figures lower_$index])}] $result [expr {$result - $input}]]
 }
 puts ""
-puts "result = (Qupper + 0.125 Qlower) 0.8 V / 64; the errors at +-0.6 V are after the zero-input result"
+puts "result = (Qupper + 0.125 Qlower) 0.8 V / 64, after the zero-input result at +-0.6 V"
 if {[dict exists $figures error_mv]} {
   puts "row conv_short: error_mv = [dict get $figures error_mv] (limit 5 mV)"
 }
