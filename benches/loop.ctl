@@ -3,7 +3,8 @@
 * takes the probe's side voltages vb (the amplifier input) and va (the side driving it)
 * and its current ib in the voltage run (plot ac1), and va_shunt, va in the current run
 * (the current plot), and writes loop$net with its 0 dB crossing fc$net (the first or the
-* last, as crossing says), the phase ph$net there and the margin margin$net
+* last, as crossing says), the phase ph$net there and the margin margin$net. The readings
+* are removed at the end, so every network must set its own.
 let probe_admittance = ib/vb
 let voltage_ratio = -va/vb
 let probe_impedance = va_shunt*(1+voltage_ratio)
@@ -21,4 +22,10 @@ meas ac ph$net find loop{$net}ph at=fc$net
 * the phase is wrapped into (-360, 0]: a loop past -180 degrees still reads a negative margin.
 let ph$net = ph$net - 360 * ceil(ph$net / 360)
 let margin$net = 180+ph$net
+
+* INPUTS CLEARED
+* A let that fails leaves its old value, so the probe readings and the steps taken from
+* them are removed here. Otherwise a network whose readings fail would reuse those of the
+* network before it.
+unlet vb va ib va_shunt probe_admittance voltage_ratio probe_impedance
 .endc

@@ -40,11 +40,10 @@ proc through_loop {} {
         [case_text ota_ac single_pole.spice] .control op \
         "alter @v.xpr.vi\[acmag\] = 1" "ac dec 20 1m 10g" \
         "alter @v.xpr.vi\[acmag\] = 0" "alter @i.xpr.ii\[acmag\] = 1" "ac dec 20 1m 10g" \
-        "let aota = ac1.v(out)/ac1.v(in)" \
-        "let vb = ac1.v(b)" "let va = ac1.v(a)" "let ib = ac1.i(v.xpr.vi)" "let va_shunt = v(a)" \
-        "set crossing = 1"]
+        "let aota = ac1.v(out)/ac1.v(in)" "set crossing = 1"]
     foreach net {2 1} {
-        lappend deck "set net = $net" "source [file join $::root benches loop.ctl]"
+        lappend deck "let vb = ac1.v(b)" "let va = ac1.v(a)" "let ib = ac1.i(v.xpr.vi)" \
+            "let va_shunt = v(a)" "set net = $net" "source [file join $::root benches loop.ctl]"
     }
     lappend deck "source [control_file {}]" .endc .end
     return [printed_figures [run_deck ota_ac through_loop $deck] $::figureNames %.5g]

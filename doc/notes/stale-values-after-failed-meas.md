@@ -37,3 +37,17 @@ decision, error and kickback figures when any is missing. benches/phasegen.ctl k
 part of the state count in its own vector and adds them in a single let.
 benches/startup_samples.ctl clears each sample and leaves no samples for a run short of
 one, and benches/startup.ctl then prints nothing for that run and withholds settle_us.
+
+The probe readings of benches/ota_ac.sp and benches/cmfb_loop.sp had the same fault.
+Each deck sets vb, va, ib and va_shunt for one network, sources benches/loop.ctl, and then
+sets them again for the other. tests/probe.test runs the decks' own lines on networks of
+known loop gain, and with a node or the probe of the second network left out, its lets
+failed and loop.ctl reused the first network's readings. ota_ac.sp printed a sampling
+crossover of 3.51 MHz and 42.3 degrees without xprn1, and 4.82 MHz and 22.7 degrees
+without the node gn1, against 4.25 MHz and 25.3 degrees for the loop in place.
+cmfb_loop.sp printed 3.17 MHz and 65.0 degrees for p1 without xprc1.
+
+Fix: benches/loop.ctl removes the four readings and the vectors it takes from them at its
+end, so every network must set its own. tests/ota_ac.test, which sourced the file twice on
+one set of readings, now sets them for each network. The figures of ota_ac and cmfb_loop
+at tt and the loop gain curves are unchanged.
