@@ -43,10 +43,10 @@ handover of a conversion are over.
 The datasheet, doc/datasheet.md, holds every row of the specification with its figure at
 each corner, the timing, the K calibration, the mismatch spreads, a noise estimate and the
 main curves. The figures below come from the clean-clone CI run of `.ci/run` on 2026-12-21
-at commit cf6aa01 (empty HOME), and a second one at commit 4191f51 gave every figure again
-unchanged. Both ended SIGNOFF OPEN for the channel, with every spec
-row met and the one open item on the pending list, and SIGNOFF PASS for the drawn
-integrator. Transistor figures come from the schematic cells with the drawn integrator's
+at commit cf6aa01 (empty HOME, eight cores). The runs at 4191f51 on eight cores and at
+ca21143 pinned to two cores gave every row figure again unchanged. All three ended SIGNOFF
+OPEN for the channel, with every spec row met and the one open item on the pending list,
+and SIGNOFF PASS for the drawn integrator. Transistor figures come from the schematic cells with the drawn integrator's
 extraction wherever a bench contains the integrator (capacitance only). The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V,
 -40 C), with the resistors and capacitors at their corner. A blank corner was not run,
@@ -201,55 +201,51 @@ figures above stand in for it.
 
 ## CPU time
 
-The clean-clone CI run at commit cf6aa01 took 52.1 minutes of wall time on eight cores and
-297.5 CPU-minutes (294.8 user, 2.7 system), and the one at commit 4191f51 (a comment and
-three redundant lines out of the agree deck) took 47.0 minutes and 281.2 CPU-minutes (278.6
-user, 2.6 system). Both are far over the 200 CPU-minutes that a two-core machine allows
-within CI's 120 minutes. The budget is missed, and the miss stands in
-signoff/pending as channel_cpu. The model agreement bench added about 300 transistor
-cycles at each of the four corners, and the leaner phase generator gave back only 6 to 9%
-of the CPU a cycle (doc/notes/channel-cpu-per-cycle.md). Earlier clean-clone runs of the
-same work without the model, logic and flow benches took 165.6 to 202.5 CPU-minutes, so
-the same run varies by up to 20% with the machine's load.
+The whole `.ci/run` is over its budget. The clean-clone CI run at commit ca21143, pinned to
+two cores with `taskset -c 0,1` as on a two-core machine, took 130.1 minutes of wall time
+and 254.3 CPU-minutes (251.9 user, 2.4 system), against 200 CPU-minutes and CI's cut-off of
+120 minutes. On a two-core machine CI would be stopped before its verdict. The runs at
+cf6aa01 and 4191f51 on eight cores took 52.1 and 47.0 minutes and 297.5 and 281.2
+CPU-minutes. The miss stands in signoff/pending as channel_cpu, out of reach after three
+recorded attempts (doc/notes/channel-cpu-per-cycle.md).
 
-The table gives ngspice's own analysis time summed over each bench's runs in that CI run.
-The measurement control files of the block decks are sourced as circuits of their own, so
-`rusage` after them reads the empty circuit and those benches' times were not recorded in
-this run; their column gives the CI run at 9ec29f0 instead.
+The table gives ngspice's analysis time summed over each bench's runs in the run at
+ca21143.
 
-| Bench | Runs | CPU (s), run at cf6aa01 | CPU (s), run at 9ec29f0 |
-|---|---|---|---|
-| conv_short | 4 corners, 254 cycles each | 5357 | 4410 |
-| agree | 4 corners, six block decks and 302 cycles each | 4357 | |
-| supply_step | 4 corners, 170 cycles each | 3440 | 2869 |
-| conv_full | tt, 278 cycles | 1336 | 1120 |
-| offset | 30 samples at tt | not recorded | 825 |
-| settle | 4 corners | not recorded | 291 |
-| comparator | 4 corners | 273 | 196 |
-| comparator_offset | 30 samples at tt | not recorded | 243 |
-| phasegen | 4 corners | 221 | 181 |
-| supply | tt | 69 | 56 |
-| startup | 4 corners, two ramps each | 53 | 35 |
-| leak | 4 corners | not recorded | 50 |
-| ratio (integrator configuration) | 4 corners | 26 | 24 |
-| mismatch | 30 samples at tt | not recorded | 17 |
-| ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | not recorded | 11 |
-| inl | 2 corners, six block decks and six model runs each | about 180 (work-tree runs) | |
-| flow | once, two cores | 630 (work-tree run) | |
-| testmode | folded into agree | | 683 |
+| Bench | Runs | CPU (s) |
+|---|---|---|
+| conv_short | 4 corners, 254 cycles each | 4226 |
+| agree | 4 corners, 302 cycles and six block decks each | 3958 |
+| supply_step | 4 corners, 170 cycles each | 2508 |
+| conv_full | tt, 278 cycles | 849 |
+| offset | 30 samples at tt | 745 |
+| comparator_offset | 30 samples at tt | 323 |
+| settle | 4 corners | 289 |
+| comparator | 4 corners | 273 |
+| phasegen | 4 corners | 214 |
+| inl | 2 corners, six block decks each | 123 |
+| leak | 4 corners | 86 |
+| supply | tt | 40 |
+| startup | 4 corners, two ramps each | 40 |
+| ratio (integrator configuration) | 4 corners | 30 |
+| mismatch | 30 samples at tt | 17 |
+| ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 9 |
+| planted faults | input pair twice, cascode bias | 140 |
 
-The agree bench's channel run took 845 s at tt in a work-tree run on a lightly loaded
-machine (2.8 s a cycle), against 3.8 to 4.4 s a cycle for the channel decks in the loaded
-CI runs. The logic bench took 0.7 s of CPU, and the tests of tests/ together about 8 s.
-The flow took 10.5 CPU-minutes on two cores, 5.5 of them in detailed routing and 3.1 in
-the global-routing stage, nearly all in its repair pass over the 875 nets, which finds
-nothing to repair.
+The other 23 CPU-minutes are the OpenROAD flow (10.0 CPU-minutes, 5.9 of them in the
+router's pin access, which the global and the detailed routing stage each run), the build,
+the tests of tests/ (about 25 s together), the model runs in Icarus and Verilator, and
+ngspice's start-up in some 200 runs.
 
-What was tried to cut the CPU a cycle is in doc/notes/channel-cpu-per-cycle.md. A maximum
-step of 100 ns saved 17% but let the solver flip the comparator's latch
-(doc/notes/latch-flip-on-long-steps.md), `set xtrtol=7` saved 40% but loosened the error
-control that found a real latch race, and `.option bypass` changed a decision, so the decks
-keep ngspice's defaults.
+The rows fix 3182 transistor cycles of the whole channel, and a cycle costs 3.5 s on
+average over the corners (5.1 s at ff_cold). To fit the budget it would have to cost under
+2.5 s. The cost follows the transistors and the kit's models: ngspice solves 1899 equations
+for 360 transistors, because each kit transistor carries a body-resistance network and
+drain and source resistances, and the phase generator's kit cells are half of the
+transistors. The leaner phase generator saved 6 to 9% a cycle, and a step cap of 20 ns in
+place of 10 ns saved 7% of the iterations with the same codes. Looser error control saved
+more but changed decisions or hid a real latch race (doc/notes/latch-flip-on-long-steps.md,
+doc/notes/ins-latch-race.md), so it was not used.
 
 ## Production test
 

@@ -169,7 +169,7 @@ offset lies within ±1.5 mV of -0.3 mV.
 
 <!-- BEGIN RESULTS -->
 These tables are written by tools/datasheet.tcl from spec/values.csv and spec/table.md of
-the clean-clone CI runs of 2026-12-21 at commits cf6aa01 and 4191f51 (.ci/run, empty HOME), whose figures are identical. Edit the generator, not the tables.
+the clean-clone CI runs of 2026-12-21 at commits cf6aa01 and 4191f51 on eight cores and at ca21143 pinned to two cores (.ci/run, empty HOME), whose figures are identical. Edit the generator, not the tables.
 
 Channel (signoff/cicstep.toml):
 
@@ -254,8 +254,8 @@ would carry over from one conversion to the next.
 
 ## Curves
 
-The curves are drawn by tools/plots.py (`make plots`) from the runs of the whole signoff
-run named under Results.
+The curves are drawn by tools/plots.py (`make plots`) from the clean-clone CI run at
+ca21143 named under Results.
 
 ![INL of the model against input](inl_model.png)
 

@@ -152,3 +152,49 @@ The edge margins measure the solver's latch flip in the gap (latch-flip-in-the-g
 and move either way. We kept 20 ns. The last 5% that 50 ns offers comes nearer to the
 100 ns at which the latch flipped before the comparator was clocked
 (latch-flip-on-long-steps.md).
+
+## On two cores
+
+The clean-clone CI run at ca21143 (20 ns step cap) was pinned to two cores with
+`taskset -c 0,1`, as on a two-core machine, with nothing heavy on the other six cores, so
+signoff ran two benches at a time. `.ci/run` passed, and its spec/values.csv is identical
+to that of the runs at cf6aa01 and 4191f51. It took 130.1 minutes of wall time and 254.3
+CPU-minutes, over the budget of 200 and over CI's cut-off of 120 minutes. On a two-core
+machine CI would therefore be stopped before its verdict.
+
+| Bench | Runs | Analysis CPU (s) |
+|---|---|---|
+| conv_short | 4 corners, 254 cycles each | 4226 |
+| agree | 4 corners, 302 cycles and six block decks each | 3958 |
+| supply_step | 4 corners, 170 cycles each | 2508 |
+| conv_full | tt, 278 cycles | 849 |
+| offset | 30 samples at tt, 14 cycles each | 745 |
+| every other bench of both configurations, with the planted faults | | 1583 |
+
+The remaining 1390 s are the OpenROAD flow (602 s), the build, the tests, the model
+runs and ngspice's start-up of some 200 runs.
+
+A cycle of conv_short cost 3.7 to 3.9 s at tt, ss_cold and ss_hot and 5.1 s at ff_cold on
+two cores, against 4.1 to 6.0 s in the run at 4191f51 on eight cores with the 10 ns cap.
+
+## Why the budget is out of reach
+
+- The rows fix the cycles. Three short conversions at four corners (conv_short), two short
+  conversions and the 128-cycle test mode at four corners (agree), two short conversions at
+  four corners (supply_step) and a full conversion at tt (conv_full) make 3182 cycles of
+  the whole channel. Each bench must run its own transistors.
+- The channel runs took 11242 s, 3.5 s a cycle on average over the corners, and the rest
+  of the run 67 CPU-minutes. Within 200 CPU-minutes a cycle would have to cost under 2.5 s.
+- The cost of a cycle follows the transistors and the kit's models. ngspice solves 1899
+  equations for 360 transistors, because every kit transistor carries a body-resistance
+  network (rbodymod = 1) and drain and source resistances, five inner nodes each, and
+  device loading takes 75% of the time. phasegen's kit cells are half of the transistors.
+- Three attempts are recorded above. The leaner phase generator saved 6 to 9%. Looser error
+  control (`xtrtol`, bypass, a 100 ns step) saved up to 40% but changed decisions or hid a
+  real latch race, so it was rejected. The 20 ns step cap saved 7% of the iterations with
+  the same codes, and it is kept.
+
+What would reach the budget is a phase generator of custom cells with fewer transistors in
+place of the kit's standard cells, or rows stated at fewer corners. Neither is done here,
+so the budget stays on the pending list as unmet, with 254.3 CPU-minutes on two cores as
+its best figure.
