@@ -18,8 +18,12 @@ while cycle < 16
   let count = count + (y_end gt -1e30) * (error_end gt -1e30)
   let cycle = cycle + 1
 end
+* the residue held at the last sample, printed only when that sample was read
+unlet held_mv
 let held_mv = 1000 * y_end
-echo "residue_mv_$&run = $&held_mv"
+if length(held_mv) > 0
+  echo "residue_mv_$&run = $&held_mv"
+end
 
 * ngspice loads a sourced file as a circuit of its own, and the deck's next run would
 * simulate that empty circuit, so the file removes it here.

@@ -7,22 +7,6 @@ set caseDir [file join $root tests cases cmfb_loop]
 set work [file join $root build tests cmfb_loop]
 file mkdir $work
 
-# The figures printed as "name = value", or missing, or garbled for a value that is not a
-# finite decimal number. printed_figures in deck.tcl takes nan and inf for numbers.
-proc finite_figures {output names} {
-    set result {}
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
-            lappend result missing
-        } elseif {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-            lappend result [format %g $value]
-        } else {
-            lappend result garbled
-        }
-    }
-    return $result
-}
-
 # Runs benches/cmfb_loop.ctl, or a patched copy, after setting the crossings (Hz) and
 # margins (degrees) that benches/loop.ctl leaves for p1 and p2. A value of nan is made in
 # ngspice as the difference of two infinities, and one of - is left unset, as loop.ctl
@@ -45,7 +29,7 @@ proc pick {name margin1 margin2 {patch {}}} {
     }
     lappend deck "source $ctl" .endc .end
     set output [run_deck cmfb_loop $name $deck]
-    return [finite_figures $output {pm_p1_deg pm_p2_deg pm_deg crossover_p1_mhz crossover_p2_mhz}]
+    return [figure_values $output {pm_p1_deg pm_p2_deg pm_deg crossover_p1_mhz crossover_p2_mhz}]
 }
 
 # WORSE PHASE

@@ -17,19 +17,27 @@ proc run_deck {folder name lines} {
     return $output
 }
 
-# The figures printed as "name = value", each formatted, or missing. Only a finite decimal
-# counts: Tcl takes nan and inf as doubles.
-proc printed_figures {output names {format %g}} {
+# The figures printed as "name = value", each formatted, or missing, or garbled for a value
+# that is not a finite decimal (Tcl takes nan and inf as doubles)
+proc figure_values {output names {format %g}} {
     set result {}
     foreach name $names {
-        if {[regexp -line "^$name = (\\S+)$" $output -> value]
-            && [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+            lappend result missing
+        } elseif {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             lappend result [format $format $value]
         } else {
-            lappend result missing
+            lappend result garbled
         }
     }
     return $result
+}
+
+# The same, with a garbled value read as missing
+proc printed_figures {output names {format %g}} {
+    return [lmap value [figure_values $output $names $format] {
+        if {$value eq "garbled"} { string cat missing } else { string cat $value }
+    }]
 }
 
 proc case_text {folder name} {
