@@ -43,8 +43,8 @@ handover of a conversion are over.
 The datasheet, doc/datasheet.md, holds every row of the specification with its figure at
 each corner, the timing, the K calibration, the mismatch spreads, a noise estimate and the
 main curves. The figures below come from the clean-clone CI run of `.ci/run` on 2026-12-21
-at commit cf6aa01 (empty HOME, eight cores). The runs at 4191f51 on eight cores and at
-ca21143 pinned to two cores gave every row figure again unchanged. All three ended SIGNOFF
+at commit cf6aa01 (empty HOME, eight cores). The runs at 4191f51 and af52ef0 on eight
+cores and at ca21143 pinned to two cores gave every row figure again unchanged. All three ended SIGNOFF
 OPEN for the channel, with every spec row met and the one open item on the pending list,
 and SIGNOFF PASS for the drawn integrator. Transistor figures come from the schematic cells with the drawn integrator's
 extraction wherever a bench contains the integrator (capacitance only). The corners are tt
@@ -206,7 +206,8 @@ two cores with `taskset -c 0,1` as on a two-core machine, took 130.1 minutes of 
 and 254.3 CPU-minutes (251.9 user, 2.4 system), against 200 CPU-minutes and CI's cut-off of
 120 minutes. On a two-core machine CI would be stopped before its verdict. The runs at
 cf6aa01 and 4191f51 on eight cores took 52.1 and 47.0 minutes and 297.5 and 281.2
-CPU-minutes. The miss stands in signoff/pending as channel_cpu, out of reach after three
+CPU-minutes, and the last one, at af52ef0 on eight cores, 53.6 minutes and 299.3
+CPU-minutes with the same figures. The miss stands in signoff/pending as channel_cpu, out of reach after three
 recorded attempts (doc/notes/channel-cpu-per-cycle.md).
 
 The table gives ngspice's analysis time summed over each bench's runs in the run at
@@ -234,7 +235,7 @@ ca21143.
 
 The other 23 CPU-minutes are the OpenROAD flow (10.0 CPU-minutes, 5.9 of them in the
 router's pin access, which the global and the detailed routing stage each run), the build,
-the tests of tests/ (about 25 s together), the model runs in Icarus and Verilator, and
+the tests of tests/ (20 to 30 s together in work-tree runs of 2026-12-21), the model runs in Icarus and Verilator, and
 ngspice's start-up in some 200 runs.
 
 The rows fix 3182 transistor cycles of the whole channel, and a cycle costs 3.5 s on

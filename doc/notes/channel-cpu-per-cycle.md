@@ -160,7 +160,8 @@ The clean-clone CI run at ca21143 (20 ns step cap) was pinned to two cores with
 signoff ran two benches at a time. `.ci/run` passed, and its spec/values.csv is identical
 to that of the runs at cf6aa01 and 4191f51. It took 130.1 minutes of wall time and 254.3
 CPU-minutes, over the budget of 200 and over CI's cut-off of 120 minutes. On a two-core
-machine CI would therefore be stopped before its verdict.
+machine CI would therefore be stopped before its verdict. The run at af52ef0 on eight cores
+took 53.6 minutes and 299.3 CPU-minutes, with the same spec/values.csv.
 
 | Bench | Runs | Analysis CPU (s) |
 |---|---|---|
