@@ -3,7 +3,7 @@
 
 module reset_tb;
 
-  logic               clk = 1'b0, rst_n = 1'b1, start = 1'b0, tm = 1'b0, short = 1'b0, d = 1'b0;
+  logic               p1 = 1'b0, rst_n = 1'b1, start = 1'b0, tm = 1'b0, short = 1'b0, d = 1'b0;
   logic        [11:0] k_word = 12'd0;
   logic               k_load = 1'b0;
   logic               busy, done, inen, dac1en, dac2en, dac2fix, dac2pol, rst;
@@ -52,17 +52,17 @@ module reset_tb;
     note("after release");
 
     // IDLE CYCLES
-    // The clock runs with d high, then low, and start held low.
+    // p1 runs with d high, then low, and start held low.
     d = 1'b1;
     repeat (4) begin
-      #500 clk = 1'b1;
-      #500 clk = 1'b0;
+      #500 p1 = 1'b1;
+      #500 p1 = 1'b0;
     end
     note("after 4 cycles, d high");
     d = 1'b0;
     repeat (4) begin
-      #500 clk = 1'b1;
-      #500 clk = 1'b0;
+      #500 p1 = 1'b1;
+      #500 p1 = 1'b0;
     end
     note("after 8 cycles, d low");
 

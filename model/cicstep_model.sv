@@ -57,7 +57,7 @@ module cicstep_model (
   logic d, inen, dac1en, dac2en, dac2fix, dac2pol, rst;
 
   sequencer sequencer (
-    .clk     (clk),
+    .p1      (clk),
     .rst_n   (rst_n),
     .start   (start),
     .tm      (tm),

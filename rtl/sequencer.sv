@@ -1,7 +1,7 @@
-// Conversion and test-mode sequencer of the cicstep channel, with its two decision counters.
+// Conversion and test-mode sequencer of the cicstep channel, clocked by p1, with its two decision counters.
 `timescale 1ns / 1ps
 module sequencer (
-  input  logic               clk,
+  input  logic               p1,      // from phasegen, rising 6 to 14 ns after clk
   input  logic               rst_n,
   input  logic               start,
   input  logic               tm,
@@ -75,9 +75,10 @@ module sequencer (
   end
 
   // STATE AND LEVELS
-  // The levels are registered from the next state so that they leave the
-  // rising edge together and free of decode glitches.
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The levels are registered from the next state so that they leave p1's
+  // rising edge together and free of decode glitches. That edge comes after p2d
+  // has fallen, so a level moves only while every p2 switch is open.
+  always_ff @(posedge p1 or negedge rst_n) begin
     if (!rst_n) begin
       state      <= IDLE;
       remaining  <= 10'd0;
@@ -114,8 +115,9 @@ module sequencer (
   end
 
   // COUNTERS
-  // A decision is counted on the falling edge of the cycle whose p2 applies it.
-  always_ff @(negedge clk or negedge rst_n) begin
+  // D is counted on p1's falling edge, while the comparator's SR latch still holds
+  // it, in the cycle whose p2 applies it.
+  always_ff @(negedge p1 or negedge rst_n) begin
     if (!rst_n) begin
       upper <= '0;
       lower <= '0;
@@ -147,10 +149,10 @@ module sequencer (
   assign lower_wide = {{16{lower[5]}}, lower};
   assign k_wide     = {10'd0, k_reg};
 
-  always_ff @(posedge clk)
+  always_ff @(posedge p1)
     if (k_load && !busy) k_reg <= k_word;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge p1 or negedge rst_n) begin
     if (!rst_n)
       result <= '0;
     else if (k_load && !busy)

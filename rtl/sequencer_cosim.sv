@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sequencer_cosim (
-  input  logic [0:5]  from_spice,  // clk rst_n start tm short d
+  input  logic [0:5]  from_spice,  // p1 rst_n start tm short d
   output logic [0:25] to_spice     // inen dac1en dac2en dac2fix dac2pol rst busy done upper lower
 );
 
@@ -12,7 +12,7 @@ module sequencer_cosim (
   logic signed [21:0] result;
 
   sequencer core (
-    .clk     (from_spice[0]),
+    .p1      (from_spice[0]),
     .rst_n   (from_spice[1]),
     .start   (from_spice[2]),
     .tm      (from_spice[3]),
