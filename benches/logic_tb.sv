@@ -24,6 +24,7 @@ module logic_tb;
   end
 
   logic               clk = 1'b0, rst_n = 1'b1, start = 1'b0, tm = 1'b0, short = 1'b0;
+  wire                p1;
   logic        [11:0] k_word = 12'd0;
   logic               k_load = 1'b0;
   real                vin = 0.0;
@@ -34,7 +35,14 @@ module logic_tb;
 
   cicstep_model dut (.*);
 
+  // CLOCKS
+  // p1 rises 6 to 14 ns after clk and falls a gate delay after it. The bench drives the
+  // host inputs on clk's falling edge and reads the outputs just after p1 rises.
+  localparam real P1_RISE = 10.0;
+  localparam real P1_FALL = 1.0;
+
   always #500 clk = ~clk;
+  assign #(P1_RISE, P1_FALL) p1 = clk;
 
   int failures = 0;
   int cases = 0;
@@ -116,7 +124,7 @@ module logic_tb;
     @(negedge clk);
     k_word = word[11:0];
     k_load = 1'b1;
-    @(posedge clk);
+    @(posedge p1);
     #1;
     if (busy === 1'b0) k_stored = word;
     check(name, result === 22'(word),
@@ -126,8 +134,8 @@ module logic_tb;
     k_word = 12'hA5A;
   endtask
 
-  // Starts a run at the next rising edge and judges it when busy falls.
-  // A run with keep_start set leaves start high at its end, so that the next one follows at once.
+  // Starts a run at p1's next rising edge and judges it on the falling edge of clk after busy
+  // falls. A run with keep_start set leaves start high, so that the next one follows at once.
   task automatic run(string name, real volts, bit short_run, bit test,
                      disturbance_t disturbance = PLAIN, bit keep_start = 1'b0,
                      bit started = 1'b0);
@@ -149,7 +157,7 @@ module logic_tb;
       short = short_run;
       start = 1'b1;
     end
-    @(posedge clk);
+    @(posedge p1);
     #1;
     check(name, busy === 1'b1 && done === 1'b0,
           $sformatf("busy %b done %b at the first edge", busy, done));
@@ -175,7 +183,7 @@ module logic_tb;
         default: ;
       endcase
       if (keep_start && cycles >= length - 1) start = 1'b1;
-      @(posedge clk);
+      @(posedge p1);
       #1;
       if (busy !== 1'b1) break;
       if (result !== 22'(held)) begin
@@ -185,6 +193,7 @@ module logic_tb;
       cycles++;
       if (cycles > 2 * length) break;
     end
+    @(negedge clk);
     start  = keep_start;
     k_load = 1'b0;
 
@@ -278,10 +287,8 @@ module logic_tb;
     // BACK TO BACK
     // start stays high, so each run follows the last after one idle cycle.
     run("back to back 1", 0.2, 1'b1, 1'b0, PLAIN, 1'b1);
-    @(negedge clk);
     short = 1'b1;
     run("back to back 2", -0.65, 1'b1, 1'b0, PLAIN, 1'b1, 1'b1);
-    @(negedge clk);
     tm = 1'b1;
     short = 1'b1;
     run("back to back test mode", 0.0, 1'b1, 1'b1, PLAIN, 1'b0, 1'b1);

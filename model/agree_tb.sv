@@ -3,7 +3,7 @@
 
 module agree_tb;
 
-  logic               clk = 1'b0, rst_n = 1'b0, start = 1'b0, tm = 1'b0, short = 1'b1;
+  logic               p1 = 1'b0, rst_n = 1'b0, start = 1'b0, tm = 1'b0, short = 1'b1;
   logic [11:0]        k_word = 12'd512;
   logic               k_load = 1'b0;
   real                vin = 0.0;
@@ -14,13 +14,13 @@ module agree_tb;
 
   cicstep_model channel (.*);
 
-  always #500 clk = ~clk;
+  always #500 p1 = ~p1;
 
   task automatic run(input real level, input logic test);
     vin = level;
     tm  = test;
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
+    @(negedge p1) start = 1'b1;
+    @(negedge p1) start = 1'b0;
     @(posedge done);
     #1;
   endtask

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module cicstep_model (
-  input  logic               clk,      // p1 while high
+  input  logic               p1,
   input  logic               rst_n,
   input  logic               start,
   input  logic               tm,
@@ -57,7 +57,7 @@ module cicstep_model (
   logic d, inen, dac1en, dac2en, dac2fix, dac2pol, rst;
 
   sequencer sequencer (
-    .p1      (clk),
+    .p1      (p1),
     .rst_n   (rst_n),
     .start   (start),
     .tm      (tm),
@@ -84,7 +84,7 @@ module cicstep_model (
 
   initial d = 1'b0;
 
-  always @(posedge clk)
+  always @(posedge p1)
     d <= vout + 1e-3 * offset_cmp_mv > 0.0;
 
   // CHARGE OF ONE CYCLE
@@ -120,13 +120,13 @@ module cicstep_model (
   endfunction
 
   // INTEGRATOR
-  // p1 ends at the falling edge, where the input bank's bottom plates let go of the pins,
+  // p1 ends at its falling edge, where the input bank's bottom plates let go of the pins,
   // and p2 moves the cycle's charge into Ci with this cycle's levels and D.
   real sampled;
 
   initial vout = 0.0;
 
-  always @(negedge clk) begin
+  always @(negedge p1) begin
     sampled = vin;
     if (rst)
       vout = 0.0;

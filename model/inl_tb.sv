@@ -8,7 +8,7 @@ module inl_tb;
   localparam int  L           = 1024;
   localparam int  MAX_LEVELS  = 8192;
 
-  logic               clk = 1'b0, rst_n = 1'b0, start = 1'b0, tm = 1'b0, short = 1'b0;
+  logic               p1 = 1'b0, rst_n = 1'b0, start = 1'b0, tm = 1'b0, short = 1'b0;
   logic [11:0]        k_word = 12'd0;
   logic               k_load = 1'b0;
   real                vin = 0.0;
@@ -19,13 +19,13 @@ module inl_tb;
 
   cicstep_model channel (.*);
 
-  always #500 clk = ~clk;
+  always #500 p1 = ~p1;
 
   // ONE RUN
   task automatic run(input logic test, output int code);
     tm = test;
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
+    @(negedge p1) start = 1'b1;
+    @(negedge p1) start = 1'b0;
     @(posedge done);
     #1 code = test ? int'(upper) : int'(result);
   endtask
@@ -68,8 +68,8 @@ module inl_tb;
 
     run(1'b1, count);
     word = transitions.k_word(count, L);
-    @(negedge clk) begin k_word = 12'(word); k_load = 1'b1; end
-    @(negedge clk) k_load = 1'b0;
+    @(negedge p1) begin k_word = 12'(word); k_load = 1'b1; end
+    @(negedge p1) k_load = 1'b0;
     $display("count = %0d", count);
     $display("k_word = %0d", word);
 

@@ -4,11 +4,14 @@ module harness;
 
   localparam integer STDIN  = 32'h8000_0000;
   localparam integer STDOUT = 32'h8000_0001;
-  localparam real    HALF_PERIOD = 500.0;  // 1 MHz, p1 while clk is high
+  localparam real    HALF_PERIOD = 500.0;  // 1 MHz
+  localparam real    P1_RISE     = 10.0;   // p1 rises 6 to 14 ns after clk
+  localparam real    P1_FALL     = 1.0;    // and falls a gate delay after it
 
   // PINS
   // rst_n starts high, so every register is unknown until the tester resets the die.
   logic               clk    = 1'b0;
+  wire                p1;
   logic               rst_n  = 1'b1;
   logic               start  = 1'b0;
   logic               tm     = 1'b0;
@@ -23,6 +26,11 @@ module harness;
 
   cicstep_model model (.*);
 
+  // CLOCKS
+  // Time stands still while a command is read, so clk only runs within a clock command.
+  always #(HALF_PERIOD) clk = ~clk;
+  assign #(P1_RISE, P1_FALL) p1 = clk;
+
   // COMMANDS
   string  line, command, pin, reply;
   integer fields, value, cycles;
@@ -34,12 +42,12 @@ module harness;
       fields = $sscanf(line, "%s %s", command, pin);
       reply  = "ok";
 
+      // A cycle ends just after p1 falls, so the tester drives its inputs on clk's falling
+      // edge and reads the counters after they have moved.
       if (fields == 2 && command == "clock" && $sscanf(pin, "%d", cycles) == 1 && cycles >= 0)
         repeat (cycles) begin
-          clk = 1'b1;
-          #(HALF_PERIOD);
-          clk = 1'b0;
-          #(HALF_PERIOD);
+          @(negedge p1);
+          #1;
         end
 
       // Icarus mishandles a case statement on strings, so the pins are matched with if.

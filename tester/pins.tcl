@@ -100,6 +100,8 @@ proc pins::drive {pin value} {
     return
 }
 
+# A cycle runs from one falling edge of clk to the next, so the inputs change half a
+# period ahead of p1's rising edge, which takes them.
 proc pins::clock {cycles} {
     if {![string is entier -strict $cycles] || $cycles < 0} { error "cannot clock '$cycles' cycles" }
     Transfer "clock $cycles"

@@ -27,7 +27,7 @@ proc tester::reset {} {
     expect done 0 reset
 }
 
-# A run is timed from the rising edge that takes start. done must rise exactly
+# A run is timed from p1's rising edge that takes start. done must rise exactly
 # that many edges later, with busy still high one edge before.
 proc tester::run {testMode quick cycles} {
     pins::drive tm $testMode

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module cicstep_model (
-  input  logic               clk,
+  input  logic               p1,
   input  logic               rst_n,
   input  logic               start,
   input  logic               tm,
@@ -41,7 +41,7 @@ module cicstep_model (
   endfunction
 
   // A run takes three cycles and ends with done high until the next start.
-  always @(posedge clk or negedge rst_n)
+  always @(posedge p1 or negedge rst_n)
     if (!rst_n) begin
       busy <= 1'b0; done <= 1'b0; cycles <= 0;
       upper <= '0; lower <= '0; result <= '0;
