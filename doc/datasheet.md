@@ -30,9 +30,10 @@ the CI run named under Results). A test mode measures K on the chip.
               | Ci, LVT TGs  |--->[ ota ]--+------>| comparator |--+-->|  sequencer  |--> upper, lower
               |   (drawn)    |<--- outp, outn      +------------+  |   | K register  |--> result
               +------^-------+                                     |   |             |--> busy, done
-                     | switch controls                             |   +------+------+
-              +------+-------+<------------------------------------+          |
-   clk ------>|   phasegen   |<------------ levels, sky130_fd_sc_hd buffers ---+
+                     | switch controls                             |   +------+--^---+
+              +------+-------+<------------------------------------+          |  |
+   clk ------>|   phasegen   |<------------ levels, sky130_fd_sc_hd buffers --+  |
+              |              |------------------------------------- p1 ----------+
               +--------------+
 
    ota_bias: beta multiplier with start-up, VCM and VCMI taps across the references
@@ -57,12 +58,12 @@ the CI run named under Results). A test mode measures K on the chip.
 | vrefp, vrefn | in | reference, 1.2 V and 0.4 V (Vr1 = 0.8 V) |
 | clk | in | 1 MHz conversion clock; p1 while high, p2 while low |
 | rst_n | in | asynchronous reset, active low |
-| start | in | starts a conversion or a test-mode run, seen on a rising clock edge while idle |
+| start | in | starts a conversion or a test-mode run, taken at p1's rising edge while idle |
 | tm | in | test mode, taken with start |
 | short | in | N = 64 and L = 128, taken with start |
-| k_word[11:0], k_load | in | K word, K = k_word/4096, written on a rising edge with k_load high while idle |
-| busy | out | high from the edge that takes start to the end of the run |
-| done | out | rises at the edge that ends a run and stays high until the next start |
+| k_word[11:0], k_load | in | K word, K = k_word/4096, written at p1's rising edge with k_load high while idle |
+| busy | out | high from p1's rising edge that takes start to the end of the run |
+| done | out | rises at p1's rising edge that ends a run and stays high until the next start |
 | upper[11:0] | out | Qupper, or the test-mode count (two's complement) |
 | lower[5:0] | out | Qlower (two's complement) |
 | result[21:0] | out | 4096·Qupper + k_word·Qlower after a conversion, 4096·count after a test-mode run, the written word after a k_load (two's complement) |
@@ -81,9 +82,27 @@ the CI run named under Results). A test mode measures K on the chip.
 
 ## Conversion timing
 
-start is taken on a rising clock edge while the channel is idle. The sequencer changes its
-levels on the rising edge, and phasegen latches them while p1 is high, so each level acts
-from the following p2.
+phasegen makes p1 while clk is high and p2 while it is low, and p1 clocks the sequencer.
+p1 rises 6 to 14 ns after clk, once p2d has fallen, so the levels change while every p2
+switch is open and each level acts from the following p2. phasegen gates the switch
+controls from the levels directly, with no latches. The comparator decides at the start of
+p1 and its SR latch holds D to the next p1, so the sequencer counts D on p1's falling
+edge.
+
+The host's inputs (start, tm, short, k_word and k_load) are taken at p1's rising edge and
+must be changed on clk's falling edge. An input changed near clk's rising edge could be
+taken a cycle later at one corner than at another, because p1's rising edge moves by 8 ns
+over the corners. start is taken while the channel is idle. busy, done and result change
+at p1's rising edge, and upper and lower at its falling edge.
+
+| Edge | Time | Event |
+|---|---|---|
+| clk rises | 0 | p2 ends |
+| p1 rises | 6 to 14 ns | host inputs taken, comparator decides, levels, busy, done and result change |
+| clk falls | 500 ns | host changes its inputs |
+| p1 falls | shortly after clk falls | D counted in upper or lower |
+
+A conversion runs through these cycles.
 
 | Cycles | Full | Short | What happens |
 |---|---|---|---|
@@ -91,13 +110,13 @@ from the following p2.
 | step 1 | 256 | 64 | input sampled in p1, integrated with DAC1 in p2 |
 | handover | 1 | 1 | DAC1 alone |
 | step 2 | 16 | 16 | DAC2 alone |
-| total | 274 | 82 | done rises at the edge that ends the last cycle |
+| total | 274 | 82 | done rises at p1's rising edge that ends the last cycle |
 
 The channel idles in reset between runs, so the residue of one conversion never reaches
 the next. The input bank is connected to the pins only in the p1 phases of step 1. Outside
 step 1 its bottom plates are off the pins and shorted together, so the input may change as
 soon as step 1 and the handover are over, for example during step 2 of the conversion
-before. It must have settled by the first p1 of the next step 1, one cycle after the edge
+before. It must have settled by the first p1 of the next step 1, one cycle after the p1 edge
 that takes start.
 
 An input beyond ±0.7 V still converts as long as the loop stays bounded, up to about
