@@ -21,9 +21,10 @@ the count is L·K.
               | Ci, LVT TGs  |--->[ ota ]--+------>| comparator |--+-->|  sequencer  |--> upper
               |   (drawn)    |<--- outp, outn      +------------+  |   | RTL in      |--> lower
               +------^-------+                                     |   | d_cosim     |--> busy, done
-                     | switch controls                             |   +------+------+
-              +------+-------+<------------------------------------+          |
-   clk ------>|   phasegen   |<------------ levels, sky130_fd_sc_hd buffers ---+
+                     | switch controls                             |   +------+--^---+
+              +------+-------+<------------------------------------+          |  |
+   clk ------>|   phasegen   |<------------ levels, sky130_fd_sc_hd buffers --+  |
+              |              |------------------------------------- p1 ----------+
               +--------------+
 
    ota_bias: beta multiplier (nbias ncas pbias pcas cmref), VCM and VCMI taps across the references
@@ -143,7 +144,10 @@ tests/logic.test holds it to known answers on patched copies (done left out of r
 1, upper left out gives 12, counters initialised at power-up make it refuse).
 
 The logic bench (benches/logic_tb.sv) drives the real-number model and checks it against a
-first-order loop written in the bench from the conversion equations. It runs twice.
+first-order loop written in the bench from the conversion equations. It derives p1 from
+clk, rising 10 ns and falling 1 ns after it, changes the host inputs on clk's falling edge
+and reads the outputs just after p1 rises. The tester harness clocks the model the same
+way. The bench runs twice.
 
 - In the exact run the model is made ideal by plusargs (Vr1 = 1 V, Ci = Cr1, no leak, gain
   loss, settling error, clipping or offset) and every input is scaled by Vr1/0.8 V. Every
@@ -173,30 +177,34 @@ integrator, goes the other way) and lower to ±16, so the result saturates and n
 Every width holds that code (result ±1,118,192 at k_word = 4095 fits in 22 bits).
 
 The flow (flow/flow.tcl, with flow/config.mk and flow/sequencer.sdc) runs the kit's
-OpenROAD flow scripts on the sequencer alone for sky130hd, reading the RTL with read_slang,
-at 1 MHz with the pins and the comparator's decision settling 200 ns after the rising
-edge. It repairs and times two corners, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V,
-since the kit has no cell view at 1.62 or 1.98 V, with a 5% derate on both and a hold
-margin of 0.1 ns. flow/sta.tcl then times the routed database with its extracted
-parasitics at each corner, and the script adds the detailed router's last violation
-count to check_antennas' count. The flow's output stays in build/flow.
+OpenROAD flow scripts on the sequencer alone for sky130hd, reading the RTL with
+read_slang. Its clock is p1 at 1 MHz on the p1 port, 6 to 14 ns behind a virtual clk. The
+host inputs settle 200 ns after clk's falling edge and the comparator's decision 200 ns
+after p1 rises. The levels must settle 200 ns before p1 falls, ahead of p2, and the host
+outputs 200 ns before p1 rises again. It repairs and times two corners, ss at -40 C and
+1.60 V and ff at -40 C and 1.95 V, since the kit has no cell view at 1.62 or 1.98 V, with
+a 5% derate on both and a hold margin of 0.1 ns. flow/sta.tcl then times the routed
+database with its extracted parasitics at each corner, and the script adds the detailed
+router's last violation count to check_antennas' count. The flow's output stays in
+build/flow.
 
-The flow figures come from `signoff sim signoff/cicstep.toml flow --corner tt` on
-2026-12-21 with rtl/sequencer.sv and flow/ as at commit 6d40a1e, and the logic figures
+The flow figures come from `tclsh flow/flow.tcl`, the flow bench's command, run alone on
+2026-12-21 with rtl/sequencer.sv and flow/ as at commit 6301057, and the logic figures
 from `signoff sim signoff/cicstep.toml logic --corner tt` on the same files. The routed
-block has 7,736 µm² of core at 38% utilisation, and its setup slack is set by the
-200 ns port budgets, not by the logic. The planted fault of the test mode (the second half
-counted without inversion) gave 10 failures, the five test-mode cases in each run, in its
-own run under `signoff run signoff/cicstep.toml --only faults`. That check's clean run of
-every spec row was stopped unfinished, because it is the whole spec, and the clean logic
-figures above stand in for it.
+block has 7,681 µm² of core at 37% utilisation. Its setup slack is set by the comparator's
+200 ns budget to p1's falling edge, less the 8 ns spread of p1's latency, not by the
+logic. The planted fault of the test mode (the second half counted without inversion) gave
+10 failures, the five test-mode cases in each run, when the logic bench ran on a patched
+copy of the same files. Before the sequencer moved to p1 it gave the same 10 in its own
+run under `signoff run signoff/cicstep.toml --only faults`, whose clean run of every spec
+row was stopped unfinished, because it is the whole spec.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Unknown output bits after reset (of 48) | 0 | 0 | logic |
 | Logic bench failures, exact and nominal runs of 44 cases | 0 | 0 | logic |
-| Worst setup slack, slow and fast (ns) | ≥ 0 | 295.24 (slow), 298.88 (fast) | flow |
-| Worst hold slack, slow and fast (ns) | ≥ 0 | 0.874 (slow), 0.265 (fast) | flow |
+| Worst setup slack, slow and fast (ns) | ≥ 0 | 287.19 (slow), 290.86 (fast) | flow |
+| Worst hold slack, slow and fast (ns) | ≥ 0 | 0.879 (slow), 0.265 (fast) | flow |
 | Routing and antenna violations | 0 | 0 | flow |
 
 ## CPU time
