@@ -1,4 +1,4 @@
-CELLS   := ota ota_bias cmfb integrator comparator phasegen
+CELLS   := ota ota_bias cmfb integrator comparator phasegen levelbuf
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 

@@ -1,5 +1,5 @@
-xdut vdd 0 vinp vinn vrefp vrefn clk inen dac1en dac2en dac2fix dac2pol rst dout cicstep
-xseq vdd 0 clk rst_n start tm short dout inen dac1en dac2en dac2fix dac2pol rst busy done
+xdut vdd 0 vinp vinn vrefp vrefn clk p1 inen dac1en dac2en dac2fix dac2pol rst dout cicstep
+xseq vdd 0 p1 rst_n start tm short dout inen dac1en dac2en dac2fix dac2pol rst busy done
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 l0 l1 l2 l3 l4 l5 sequencer_io
 
 * CLOCK

@@ -1,5 +1,4 @@
 * cicstep full conversion (N = 256, M = 16, 274 cycles) of +0.45 V with the sequencer
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/cicstep.spice
 .include spice/sequencer.spice
 .include benches/fixture.spice
@@ -22,7 +21,7 @@ rtm tm 0 1k
 .control
 save v(vdd) v(done) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11)
 save v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(xdut.outp) v(xdut.outn)
-save v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
+save v(xdut.p2d) v(xdut.inen_i) v(xdut.dac1en_i) v(xdut.dac2en_i) v(xdut.rst_i) v(xdut.d)
 tran 20n 278u
 rusage trantime
 echo "clock_cycles = 278"

@@ -2,5 +2,5 @@
 .control
 set wr_singlescale
 set wr_vecnames
-wrdata edges.txt v(xdut.p2d) v(xdut.xphase.inen_l) v(xdut.xphase.dac1en_l) v(xdut.xphase.dac2en_l) v(xdut.xphase.rst_l) v(xdut.d)
+wrdata edges.txt v(xdut.p2d) v(xdut.inen_i) v(xdut.dac1en_i) v(xdut.dac2en_i) v(xdut.rst_i) v(xdut.d)
 .endc

@@ -1,9 +1,8 @@
 * cicstep input offset: zero-input drift of the integrator over 8 cycles
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/cicstep.spice
 .include benches/fixture.spice
 
-xdut vdd 0 vinp vinn vrefp vrefn clk inen dac1en dac2en dac2fix dac2pol rst dout cicstep
+xdut vdd 0 vinp vinn vrefp vrefn clk p1 inen dac1en dac2en dac2fix dac2pol rst dout cicstep
 
 * INPUT
 * zero differential input at the common mode of 0.8 V, through the source's 200 ohm
@@ -17,16 +16,17 @@ vclk clk_source 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
 rclk clk_source clk 100
 
 * LEVELS
+* The levels move 50 ns into p1, after every p2 switch has opened, as the sequencer's do.
 * reset in the cycle from 3 us, then the input bank alone at zero input, as in step 1
-vrst rst_source 0 pwl(0 0 3.005u 0 3.006u {vdd} 4.005u {vdd} 4.006u 0)
+vrst rst_source 0 pwl(0 0 3.05u 0 3.051u {vdd} 4.05u {vdd} 4.051u 0)
 rrst rst_source rst 1k
-vinen inen_source 0 pwl(0 0 4.005u 0 4.006u {vdd})
+vinen inen_source 0 pwl(0 0 4.05u 0 4.051u {vdd})
 rinen inen_source inen 1k
 rdac1en dac1en 0 1k
 rdac2en dac2en 0 1k
 rdac2fix dac2fix 0 1k
 rdac2pol dac2pol 0 1k
-xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
+xload vdd 0 dout dout_load levelbuf
 
 .option klu
 .control

@@ -1,6 +1,6 @@
 * phase timing and input-bank states for benches/phasegen.sp
 .control
-* reads the phases, the switch gates, the latched enable xdut.inen_l and i(vpg) on the
+* reads the phases, the switch gates, the enable at phasegen's input and i(vpg) on the
 * clock and levels of the deck: rising clock edges at every whole microsecond, the bank
 * enabled in cycles 2 and 3, DAC2 from cycle 3 and reset again from cycle 5
 let vh = vecmax(v(vdd))/2
@@ -43,6 +43,13 @@ let m4 = min(min(e_r2l4, e_r1c4), e_inx4) - t4
 let m5 = min(e_rsw5, e_r2h5) - t5
 let margin = 1e9*min(min(m2, m3), min(m4, m5))
 
+* ENABLE AHEAD OF THE SAMPLING GATE
+* inen moves after p1 rises; it must have crossed before p1d rises, when ins may open.
+meas tran en_r when v(inen)=vh rise=1 td=1.95u
+meas tran en_f when v(inen)=vh fall=1 td=3.95u
+meas tran p1d_r2 when v(p1d)=vh rise=1 td=1.95u
+let lead = 1e9*min(p1d_r2 - en_r, p1d_r - en_f)
+
 * INPUT BANK STATES
 * The bank is enabled in cycles 2 and 3. ins must stay off and inx on while it
 * is disabled, and the two never overlap at 10% of the supply.
@@ -50,7 +57,7 @@ let margin = 1e9*min(min(m2, m3), min(m4, m5))
 * because a let that fails leaves its old value and would drop that part silently.
 let ins_on = v(ins) gt 0.2*vh
 let inx_on = v(inx) gt 0.2*vh
-let disabled = v(xdut.inen_l) lt vh
+let disabled = v(inen) lt vh
 let settled = time gt 1.5u
 let wrong_enable = nint(mean(ins_on * disabled * settled) * length(time))
 let wrong_overlap = nint(mean(ins_on * inx_on * settled) * length(time))
@@ -105,6 +112,7 @@ echo "gap_ns = $&gap"
 echo "bp_delay_ns = $&bp"
 echo "ctl_margin_ns = $&margin"
 echo "bank_wrong_states = $&wrong"
+echo "inen_lead_ns = $&lead"
 echo "edge_ns = $&edge"
 * meas clips its window at the end of a short run and still averages, so the current
 * stands only when the run reached 6 us

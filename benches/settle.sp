@@ -1,10 +1,9 @@
 * cicstep integrator settling: one full Vr1 step of DAC1 in a real p2, then a p2 held 2 us for the drift
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/cicstep.spice
 .include benches/fixture.spice
 .option reltol=1e-5
 
-xdut vdd 0 vinp vinn vrefp vrefn clk inen dac1en dac2en dac2fix dac2pol rst dout cicstep
+xdut vdd 0 vinp vinn vrefp vrefn clk p1 inen dac1en dac2en dac2fix dac2pol rst dout cicstep
 
 * INPUT
 * zero differential input at the common mode of 0.8 V, through the source's 200 ohm
@@ -22,16 +21,17 @@ vclk clk_source 0 pwl(0 0 1u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0 2u 0 2.001u {vdd
 rclk clk_source clk 100
 
 * LEVELS
+* The levels move 50 ns into p1, after every p2 switch has opened, as the sequencer's do.
 * reset in the cycle from 4 us, DAC1 alone in the cycle from 5 us, then nothing moves
-vrst rst_source 0 pwl(0 0 4.005u 0 4.006u {vdd} 5.005u {vdd} 5.006u 0)
+vrst rst_source 0 pwl(0 0 4.05u 0 4.051u {vdd} 5.05u {vdd} 5.051u 0)
 rrst rst_source rst 1k
-vdac1en dac1en_source 0 pwl(0 0 5.005u 0 5.006u {vdd} 6.005u {vdd} 6.006u 0)
+vdac1en dac1en_source 0 pwl(0 0 5.05u 0 5.051u {vdd} 6.05u {vdd} 6.051u 0)
 rdac1en dac1en_source dac1en 1k
 rinen inen 0 1k
 rdac2en dac2en 0 1k
 rdac2fix dac2fix 0 1k
 rdac2pol dac2pol 0 1k
-xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
+xload vdd 0 dout dout_load levelbuf
 
 .option klu
 .control

@@ -1,4 +1,4 @@
-.subckt cicstep vdd vss vinp vinn vrefp vrefn clk inen dac1en dac2en dac2fix dac2pol rst dout
+.subckt cicstep vdd vss vinp vinn vrefp vrefn clk p1 inen dac1en dac2en dac2fix dac2pol rst dout
 
 * BIAS AND REFERENCE TAPS
 xbias vdd vss vrefp vrefn nbias ncas pbias pcas cmref vcm vcmi ota_bias
@@ -19,13 +19,14 @@ xphase vdd vss clk d db inen_i dac1en_i dac2en_i dac2fix_i dac2pol_i rst_i
 + rsw rswb cclk phasegen
 
 * SEQUENCER INTERFACE
-* Each level drives one latch input and dout one sequencer input, so the smallest buffer will do.
-xbuf_inen inen vss vss vdd vdd inen_i sky130_fd_sc_hd__buf_1
-xbuf_dac1en dac1en vss vss vdd vdd dac1en_i sky130_fd_sc_hd__buf_1
-xbuf_dac2en dac2en vss vss vdd vdd dac2en_i sky130_fd_sc_hd__buf_1
-xbuf_dac2fix dac2fix vss vss vdd vdd dac2fix_i sky130_fd_sc_hd__buf_1
-xbuf_dac2pol dac2pol vss vss vdd vdd dac2pol_i sky130_fd_sc_hd__buf_1
-xbuf_rst rst vss vss vdd vdd rst_i sky130_fd_sc_hd__buf_1
-xbuf_d d vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
+* p1 clocks the sequencer, so its levels move after p2d has fallen and reach phasegen's
+* gates without latches. Each level and dout drive a few gate inputs through a levelbuf.
+xbuf_inen vdd vss inen inen_i levelbuf
+xbuf_dac1en vdd vss dac1en dac1en_i levelbuf
+xbuf_dac2en vdd vss dac2en dac2en_i levelbuf
+xbuf_dac2fix vdd vss dac2fix dac2fix_i levelbuf
+xbuf_dac2pol vdd vss dac2pol dac2pol_i levelbuf
+xbuf_rst vdd vss rst rst_i levelbuf
+xbuf_d vdd vss d dout levelbuf
 
 .ends cicstep
