@@ -1,4 +1,4 @@
-// The agreement bench's sequence on the model: short conversions at -0.6 and +0.6 V, then the short test mode.
+// The short-conversion bench's sequence on the model: 0, +0.6 and -0.6 V, then the short test mode.
 `timescale 1ns / 1ps
 
 module agree_tb;
@@ -25,15 +25,19 @@ module agree_tb;
     #1;
   endtask
 
+  // The input stays at -0.6 V through the test mode, as in the transistor deck.
   initial begin
     #2000 rst_n = 1'b1;
-    run(-0.6, 1'b0);
-    $display("upper_negative = %0d", upper);
-    $display("lower_negative = %0d", lower);
+    run(0.0, 1'b0);
+    $display("upper_0 = %0d", upper);
+    $display("lower_0 = %0d", lower);
     run(0.6, 1'b0);
-    $display("upper_positive = %0d", upper);
-    $display("lower_positive = %0d", lower);
-    run(0.0, 1'b1);
+    $display("upper_1 = %0d", upper);
+    $display("lower_1 = %0d", lower);
+    run(-0.6, 1'b0);
+    $display("upper_2 = %0d", upper);
+    $display("lower_2 = %0d", lower);
+    run(-0.6, 1'b1);
     $display("count = %0d", upper);
     $finish;
   end
