@@ -2,7 +2,8 @@
 .control
 * takes the estimates and residue-corrected estimates of the conversions of 0, +0.6 and
 * -0.6 V (estimate_0 to estimate_2 and corrected_0 to corrected_2, from conversion.ctl)
-* and prints the results only when complete holds and every one is finite
+* and prints the results only when complete holds and every one is finite, then the
+* test-mode count (count, from counts.ctl) only when count_done holds
 
 * ERROR AFTER THE ZERO-INPUT CONVERSION
 let zero_mv = 1000 * estimate_0
@@ -38,5 +39,12 @@ if results_good
   echo "residue_negative_mv = $&residue_negative_mv"
   echo "residue_error_mv = $&residue_error_mv"
   echo "error_mv = $&error_mv"
+end
+
+* TEST-MODE COUNT
+if count_done
+  echo "count = $&count"
+else
+  echo "the test-mode run was not done at its reading"
 end
 .endc

@@ -7,8 +7,8 @@ set caseDir [file join $root tests cases conversion]
 set work [file join $root build tests conversion]
 file mkdir $work
 
-# The decks' control files source counts.ctl through $ROOT, and agree's figures are read
-# by the parser of benches/model.tcl, kept in a namespace of its own.
+# The decks' control files source counts.ctl through $ROOT, and the figures are read by the
+# parser of benches/model.tcl, kept in a namespace of its own.
 set env(ROOT) $root
 namespace eval model [list source [file join $root benches model.tcl]]
 
@@ -303,7 +303,7 @@ test step-no-residue {a conversion without a residue gives no shift} -body {
 # integrator outputs. Row k of a case holds from 84k + 2 us (the first from 0) to
 # 84k + 86 us (the last to the end of the run), around the deck's readings of run k. The
 # residue r is 3 (outn - outp), with both outputs placed about 0.8 V.
-set stops {conv_short 255u supply_step 171u conv_full 279u agree 303u}
+set stops {conv_short 387u supply_step 171u conv_full 279u}
 
 proc readout_lines {bench} {
     set f [open [file join $::root benches $bench.sp]]
@@ -400,37 +400,24 @@ test full-deck-not-done {conv_full.sp with done low at its reading gives no resu
     figures [readout conv_full full_not_done] $fullNames
 } -result {missing missing missing missing}
 
-# AGREEMENT READOUT
-# agree.txt holds the conversions of -0.6 and +0.6 V and a test-mode count of 16, which
-# benches/model.tcl must read back.
-proc agree_figures {case {patches {}} {changes {}}} {
-    set printed [model::read_figures [readout agree $case $patches $changes]]
-    set result {}
-    foreach name {upper_negative lower_negative upper_positive lower_positive count runs_done} {
-        lappend result [model::figure $printed agree $name]
-    }
-    return $result
-}
+# TEST-MODE READOUT
+# The fourth row of each short case is the test-mode run, with a count of 16.
+test count-deck {conv_short.sp reads the test-mode count after the three conversions} -body {
+    figures [readout conv_short short] {count upper_2 error_mv}
+} -result {16.000 -49.000 12.500}
 
-test agree-deck {agree.sp prints what benches/model.tcl reads} -body {
-    agree_figures agree
-} -result {-49 8 49 -8 16 3}
+test count-not-done {a test-mode run not done prints no count and leaves the conversions' results} -body {
+    figures [readout conv_short short_count_not_done] {count upper_2 error_mv}
+} -result {missing -49.000 12.500}
 
-test agree-count-not-done {a test-mode run not done gives no runs_done} -body {
-    agree_figures agree_count_not_done
-} -returnCodes error -result {agree printed no runs_done}
+# Without its own reading time the count would be read at the third conversion's.
+test count-time-missing {a missing test-mode reading time prints no count} -body {
+    figures [readout conv_short short {} {{let at = 385.9e-6} {* no test-mode reading time}}] count
+} -result missing
 
-test agree-first-not-done {a first conversion not done gives no runs_done} -body {
-    agree_figures agree_first_not_done
-} -returnCodes error -result {agree printed no runs_done}
-
-test agree-two-times {a reading time missing gives no runs_done} -body {
-    agree_figures agree {} {{let at_count = 301.9e-6} {* no test-mode reading time}}
-} -returnCodes error -result {agree printed no runs_done}
-
-test bug-count-unchecked {a test-mode run left unchecked is caught} -body {
-    lindex [agree_figures agree_count_not_done count_unchecked.patch] end
-} -result 3
+test bug-count-unchecked {a count printed without its done check is caught} -body {
+    figures [readout conv_short short_count_not_done count_unchecked.patch] count
+} -result 16.000
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
