@@ -1,5 +1,9 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh benches/model.tcl agree|inl, as a command bench of signoff/cicstep.toml
+# Usage: tclsh benches/model.tcl conv_short|inl, as a command bench of signoff/cicstep.toml
+
+# A command bench has no post step, so the short-conversion bench takes its edge margin and
+# CPU a cycle from the procedures of the channel decks' own post step.
+source [file join [file dirname [file normalize [info script]]] channel_post.tcl]
 
 # BLOCK DECKS
 # Each deck of benches/ runs as it is, behind the corner's header and cell netlist. The
@@ -134,30 +138,38 @@ proc model_figures {command} {
   return [read_figures $output]
 }
 
-# AGREEMENT
-# The transistor channel and the model run the same sequence. One lower-step quantum of
-# the combined result is 2 K Vr1 / N, because Qupper is odd and Qlower even.
-proc agree {} {
-  global root
+# SHORT CONVERSIONS
+# The transistor channel and the model run the same sequence: 0, +0.6 and -0.6 V, then the
+# 128-cycle test mode. One lower-step quantum of the combined result is 2 K Vr1 / N,
+# because Qupper is odd and Qlower even.
+proc conv_short {} {
+  global root dir env
   set parameters [block_parameters]
   set k [dict get $parameters k]
+  set channel [deck_figures conv_short]
   set model [model_figures [list vvp -n $root/build/model/agree.vvp {*}[plusargs $parameters] \
     +drift_uv=[drift_uv [dict get $parameters offset_mv]]]]
-  set channel [deck_figures agree]
-  figure $channel agree runs_done
 
+  # CHANNEL RESULTS
+  foreach key {clock_cycles upper_0 lower_0 upper_1 lower_1 upper_2 lower_2
+      zero_mv positive_mv negative_mv residue_zero_mv residue_positive_mv
+      residue_negative_mv residue_error_mv error_mv} {
+    puts "$key = [figure $channel conv_short $key]"
+  }
+
+  # AGREEMENT
   set worst 0.0
-  foreach side {negative positive} {
-    set upper_channel [figure $channel agree upper_$side]
-    set lower_channel [figure $channel agree lower_$side]
-    set upper_model [figure $model model upper_$side]
-    set lower_model [figure $model model lower_$side]
+  foreach reading {1 2} side {positive negative} {
+    set upper_channel [figure $channel conv_short upper_$reading]
+    set lower_channel [figure $channel conv_short lower_$reading]
+    set upper_model [figure $model model upper_$reading]
+    set lower_model [figure $model model lower_$reading]
     set steps [expr {abs(($upper_channel - $upper_model) + $k * ($lower_channel - $lower_model)) / (2.0 * $k)}]
     puts "channel_${side}_mv = [expr {1000.0 * ($upper_channel + $k * $lower_channel) * 0.8 / 64}]"
     puts "model_${side}_mv = [expr {1000.0 * ($upper_model + $k * $lower_model) * 0.8 / 64}]"
     if {$steps > $worst} {set worst $steps}
   }
-  set count_channel [figure $channel agree count]
+  set count_channel [figure $channel conv_short count]
   set count_model [figure $model model count]
   puts "count_channel = $count_channel"
   puts "count_model = $count_model"
@@ -165,6 +177,11 @@ proc agree {} {
   puts "count_error = [expr {abs($count_channel - 128.0 * $k)}]"
   puts "tm_counts = [expr {abs($count_channel - $count_model)}]"
   puts "conv_lsb = $worst"
+
+  # EDGES AND CPU
+  set margin [edgeMargin $dir/edges.txt [expr {$env(SIGNOFF_VDD) / 2.0}]]
+  puts [format "edge_margin_ns = %.3f" [expr {$margin * 1e9}]]
+  puts [format "cpu_s_per_cycle = %.2f" [cpuPerCycle $dir/conv_short.log]]
 }
 
 # INL
@@ -199,7 +216,7 @@ proc inl {} {
 # The test of this script sources it, and then nothing below runs.
 proc main {bench} {
   global root dir env
-  foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+  foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists env($name)]} {
       error "$name is not set: this script runs as a signoff command bench"
     }
@@ -209,9 +226,9 @@ proc main {bench} {
   set env(ROOT) $root
 
   switch -- $bench {
-    agree {agree}
+    conv_short {conv_short}
     inl {inl}
-    default {error "usage: tclsh benches/model.tcl agree|inl"}
+    default {error "usage: tclsh benches/model.tcl conv_short|inl"}
   }
 }
 

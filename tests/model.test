@@ -71,7 +71,7 @@ proc block_parameters {} {
 # The INL model run answers from a table of runs, found by its K and drift plusargs, so a
 # run with the wrong K scale or offset finds no row. A value of - leaves the figure out.
 set inlTable inl_worst_first.txt
-set modelText agree_model.txt
+set modelText conv_short_model.txt
 set commands {}
 
 proc model_figures {command} {
@@ -135,37 +135,96 @@ test inl-missing {a run without its INL fails} -body {
     inl_figures inl_missing.txt
 } -returnCodes error -result {inl printed no inl_fit_mv}
 
-# AGREEMENT
-# conv_lsb = |dQupper + K dQlower| / 2K. With K = 0.1227, the side with dQupper = -2 and
-# dQlower = 16 reads 0.0368/0.2454 and the side with dQlower = 2 alone reads 1.
-set channelLog agree_channel.log
+# SHORT CONVERSIONS
+# The channel deck's log and edges.txt are copied into the bench folder, where the script
+# finds them. conv_lsb = |dQupper + K dQlower| / 2K. With K = 0.1227, the side with
+# dQupper = -2 and dQlower = 16 reads 0.0368/0.2454 and the side with dQlower = 2 alone
+# reads 1. count_error = |16 - 128 K| = 0.2944. The edge in edges.txt crosses half of the
+# 1.8 V supply 3 ns after p2d falls, and 5.5 ns after it at the full supply. The log
+# gives 1544 s over 386 cycles.
+set dir [file join $root build tests model]
+file mkdir $dir
+set env(SIGNOFF_VDD) 1.8
+set shortNames {conv_lsb tm_counts count_error channel_negative_mv model_positive_mv
+    error_mv residue_error_mv clock_cycles edge_margin_ns cpu_s_per_cycle}
 
 proc deck_figures {name} {
-    return [read_figures [text $::channelLog]]
+    set f [open [file join $::dir $name.log]]
+    set figures [read_figures [read $f]]
+    close $f
+    return $figures
 }
 
-proc agree_figures {channel model} {
-    set ::channelLog $channel
+proc bench_folder {channel} {
+    file copy -force [file join $::caseDir $channel] [file join $::dir conv_short.log]
+    file copy -force [file join $::caseDir edges.txt] [file join $::dir edges.txt]
+}
+
+proc short_figures {channel model {command conv_short}} {
+    bench_folder $channel
     set ::modelText $model
-    set figures [printed agree]
-    set result {}
-    foreach name {conv_lsb tm_counts count_error channel_negative_mv model_positive_mv} {
-        lappend result [format %.4f [figure $figures agree $name]]
-    }
-    return $result
+    set figures [printed $command]
+    return [lmap name $::shortNames {format %.4f [figure $figures conv_short $name]}]
 }
 
-test agree-positive-worse {the positive side is the worse} -body {
-    agree_figures agree_channel.log agree_model.txt
-} -result {1.0000 1.0000 0.2944 -600.2300 587.5000}
+test conv-positive-worse {the positive side is the worse} -body {
+    short_figures conv_short_channel.log conv_short_model.txt
+} -result {1.0000 1.0000 0.2944 -600.2300 587.5000 12.5000 12.1000 386.0000 3.0000 4.0000}
 
-test agree-negative-worse {the negative side is the worse} -body {
-    agree_figures agree_channel_swapped.log agree_model_swapped.txt
-} -result {1.0000 1.0000 0.2944 -609.4325 600.2300}
+test conv-negative-worse {the negative side is the worse} -body {
+    short_figures conv_short_channel_swapped.log conv_short_model_swapped.txt
+} -result {1.0000 1.0000 0.2944 -609.4325 600.2300 12.5000 12.2000 386.0000 3.0000 4.0000}
 
-test agree-not-done {a channel run that was not done fails} -body {
-    agree_figures agree_channel_not_done.log agree_model.txt
-} -returnCodes error -result {agree printed no runs_done}
+test conv-model-run {the model run takes the block figures} -body {
+    set ::commands {}
+    short_figures conv_short_channel.log conv_short_model.txt
+    lindex $::commands 0
+} -result [list vvp -n $root/build/model/agree.vvp +k=0.1227 +cin_cr1=1.0 +gain_db=74.6 +slew_v_us=15.8 \
+    +tau_ns=15.3 +vr1=0.8 +leak=1.5e-4 +offset_cmp_mv=-0.3 +drift_uv=-46.88644688644688]
+
+test conv-no-count {a test-mode run that was not done fails} -body {
+    short_figures conv_short_channel_no_count.log conv_short_model.txt
+} -returnCodes error -result {conv_short printed no count}
+
+test conv-no-result {conversions that were not done fail} -body {
+    short_figures conv_short_channel_no_result.log conv_short_model.txt
+} -returnCodes error -result {conv_short printed no zero_mv}
+
+test conv-no-edges {a run that wrote no edges.txt fails} -body {
+    bench_folder conv_short_channel.log
+    file delete [file join $dir edges.txt]
+    set ::modelText conv_short_model.txt
+    printed conv_short
+} -returnCodes error -match glob -result {*edges.txt*no such file*}
+
+# PLANTED BUGS IN THE SHORT CONVERSIONS
+# Each patch is applied to a copy of the script, sourced in a namespace of its own beside
+# the channel decks' post step and given the same stand-ins.
+proc patched {patch} {
+    set copy [file join $::dir [file rootname $patch]]
+    file mkdir $copy
+    exec patch -s -o [file join $copy model.tcl] [file join $::root benches model.tcl] \
+        [file join $::caseDir $patch]
+    file copy -force [file join $::root benches channel_post.tcl] $copy
+    namespace delete {*}[namespace children :: patched]
+    namespace eval patched [list source [file join $copy model.tcl]]
+    foreach name {block_parameters model_figures deck_figures} {
+        proc patched::$name [info args ::$name] [info body ::$name]
+    }
+    return patched::conv_short
+}
+
+test bug-quantum-halved {a quantum of K Vr1 / N is caught} -body {
+    lindex [short_figures conv_short_channel.log conv_short_model.txt [patched quantum_halved.patch]] 0
+} -result 2.0000
+
+test bug-zero-compared {the zero-input conversion compared in place of -0.6 V is caught} -body {
+    lindex [short_figures conv_short_channel_swapped.log conv_short_model_swapped.txt [patched zero_compared.patch]] 0
+} -result 0.1500
+
+test bug-count-half-length {L K taken for 64 cycles is caught} -body {
+    lindex [short_figures conv_short_channel.log conv_short_model.txt [patched count_half_length.patch]] 2
+} -result 8.1472
 
 test main-outside-signoff {the script fails outside a signoff command bench} -body {
     set saved [array get env SIGNOFF_*]
