@@ -100,9 +100,9 @@ proc row_cells {values name row} {
 
 proc origin {name figure} {
   set bench [lindex [split $figure .] 0]
+  if {$figure in {conv_short.conv_lsb conv_short.tm_counts}} {return "transistors against the model"}
   switch -glob -- $bench {
     inl {return "model, block runs on the schematic cells and the drawn array"}
-    agree {return "transistors against the model"}
     logic {return "RTL in Icarus"}
     flow {return "OpenROAD flow on sky130hd"}
     phasegen - comparator - comparator_offset {return "schematic"}

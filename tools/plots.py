@@ -63,16 +63,16 @@ def inl_plot():
 
 # INTEGRATOR OUTPUTS
 def outputs_plot():
-    rows = columns(SPEC / "agree" / "tt" / "integrator_outputs.txt")
-    time = [row[0] * 1e6 for row in rows if row[0] <= 170e-6]
-    difference = [row[1] - row[3] for row in rows if row[0] <= 170e-6]
-    common = [(row[1] + row[3]) / 2 for row in rows if row[0] <= 170e-6]
+    rows = [row for row in columns(SPEC / "conv_short" / "tt" / "integrator_outputs.txt") if 86e-6 <= row[0] <= 254e-6]
+    time = [row[0] * 1e6 for row in rows]
+    difference = [row[1] - row[3] for row in rows]
+    common = [(row[1] + row[3]) / 2 for row in rows]
     fig, axis = plt.subplots(figsize=SIZE)
     axis.plot(time, difference, linewidth=0.5, label="outp - outn")
     axis.plot(time, common, linewidth=0.8, label="common mode")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Integrator outputs, short conversions of -0.6 V and +0.6 V, tt (transistors)",
+    axis.set_title("Integrator outputs, short conversions of +0.6 V and -0.6 V, tt (transistors)",
                    fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(True, linewidth=0.3)
