@@ -4,8 +4,8 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: run build netlist layout picture rtl model tester logic flow test noise plots datasheet crossings clean
 
-# Short conversions of 0, +0.6 and -0.6 V on transistors at tt, a line as each ends and a
-# table at the end
+# The conv_short bench at tt: short conversions of 0, +0.6 and -0.6 V and the short test
+# mode on transistors, a line as each run ends and a table at the end
 run: build
 	tclsh tools/conversions.tcl tt
 

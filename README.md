@@ -105,9 +105,9 @@ then an exponential with the loop's time constant for the rest of p2, and the ou
 clipped at the swing. The comparator fires at the start of p1 on the output that the last
 p2 left, with its offset. Its parameters are plusargs with nominal defaults.
 
-Two command benches of signoff/cicstep.toml, agree and inl (benches/model.tcl), first run
-the project's own block decks at the corner through signoff's header and cell netlist, and
-take the model's parameters from them and from nothing else.
+Two command benches of signoff/cicstep.toml, conv_short and inl (benches/model.tcl), first
+run the project's own block decks at the corner through signoff's header and cell netlist,
+and take the model's parameters from them and from nothing else.
 
 | Parameter | Block run |
 |---|---|
@@ -118,10 +118,14 @@ take the model's parameters from them and from nothing else.
 | OTA offset drift a cycle | offset, without mismatch |
 | comparator offset | comparator_offset, without mismatch |
 
-agree then runs benches/agree.sp on transistors (short conversions of -0.6 and +0.6 V, then
-the short test mode) and the same sequence on the model in Icarus (model/agree_tb.sv), and
-prints the difference of the combined results in lower-step quanta 2·K·Vr1/N and the
-difference of the counts, with the count against L·K from the capacitors. inl runs the
+conv_short then runs benches/conv_short.sp on transistors, short conversions of 0, +0.6 and
+-0.6 V followed by the short test mode (386 cycles), and the same sequence on the model in
+Icarus (model/agree_tb.sv). It prints the conversion row's error after the zero-input
+result, the residue-corrected results, the difference of the combined results at ±0.6 V in
+lower-step quanta 2·K·Vr1/N, the difference of the counts and the count against L·K from
+the capacitors. The channel deck's edge margin and CPU a cycle are taken from its
+edges.txt and log by the procedures of benches/channel_post.tcl, because a command bench
+has no post step. inl runs the
 model compiled by Verilator (model/inl_tb.sv): its own test mode with L = 1024, the K word
 written back, then every code transition over ±0.7 V found by bisection to 1/32 of a step.
 It does so with the DAC2 ratio at 0.8, 1.0 and 1.2 times the extracted K and the
