@@ -8,7 +8,8 @@ set inputs {0 600 -600}
 
 # RUN
 # signoff prints its figures only at the end, so the sequencer's own line for each run is
-# taken from the channel deck's log as it appears.
+# taken from the channel deck's log as it appears. ngspice's progress lines end in a
+# carriage return, so a line of the sequencer may follow one on the same line.
 puts "short conversions of 0, +0.6 and -0.6 V and the short test mode on transistors at $corner,\
   after the block decks and before the model (about 25 CPU-minutes at tt)"
 set began [clock seconds]
@@ -22,7 +23,7 @@ while {1} {
   if {[eof $sim]} break
   if {[file exists $log]} {
     set handle [open $log]
-    set lines [regexp -all -inline -line {^run done at .*$} [read $handle]]
+    set lines [regexp -all -inline {run done at [^\r\n]*} [read $handle]]
     close $handle
     foreach line [lrange $lines $shown end] {
       set run [expr {$shown < 3 ? "conversion [expr {$shown + 1}] of 3" : "test mode"}]
