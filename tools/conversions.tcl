@@ -11,7 +11,7 @@ set inputs {0 600 -600}
 # taken from the channel deck's log as it appears. ngspice's progress lines end in a
 # carriage return, so a line of the sequencer may follow one on the same line.
 puts "short conversions of 0, +0.6 and -0.6 V and the short test mode on transistors at $corner,\
-  after the block decks and before the model (about 25 CPU-minutes at tt)"
+  after the block decks and before the model (about 14 CPU-minutes at tt)"
 set began [clock seconds]
 file delete -force $log
 set sim [open "|signoff sim signoff/cicstep.toml conv_short --corner $corner 2>@1" r]

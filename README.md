@@ -252,6 +252,14 @@ place of 10 ns saved 7% of the iterations with the same codes. Looser error cont
 more but changed decisions or hid a real latch race (doc/notes/latch-flip-on-long-steps.md,
 doc/notes/ins-latch-race.md), so it was not used.
 
+Since that run, conv_short and agree have been merged into one bench, conv_short, whose
+channel deck runs the three short conversions and the test mode in 386 cycles in place of
+254 and 302. The rows now fix 2502 transistor cycles of the whole channel. The figures
+above predate the merge. In a work-tree run of 2026-12-21 at tt on a loaded machine
+(`signoff sim signoff/cicstep.toml conv_short --corner tt`), the merged deck took 769 s of
+transient analysis (1.99 s a cycle), the six block decks 59 s of analysis, and the bench
+14.4 minutes of wall time.
+
 ## Production test
 
 The tester procedure, tester/tester.tcl, runs on every die and writes its K word. It
@@ -295,7 +303,7 @@ tclsh tester/tester.tcl -quick -record tests/cases/tester/quick.txt
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the drawn core, the sequencer and the model, then runs short conversions of 0, +0.6 and -0.6 V on transistors at tt, printing a line as each conversion ends and a table of input, Qupper, Qlower, result and error at the end (about 16 CPU-minutes; 1129 s of wall time in a run of 2026-12-21 on a loaded machine) |
+| `make` | builds the netlists, the drawn core, the sequencer and the model, then runs the conv_short bench at tt (short conversions of 0, +0.6 and -0.6 V and the short test mode on transistors, then the model), printing a line as each run ends and a table of input, Qupper, Qlower, result and error at the end with the rows' figures (about 14 CPU-minutes; the bench took 864 s of wall time in a work-tree run of 2026-12-21 on a loaded machine) |
 | `make test` | builds everything and runs the whole check: every test of tests/ and `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make noise` | the noise estimate of the datasheet at the four corners |
