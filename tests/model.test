@@ -226,6 +226,10 @@ test bug-count-half-length {L K taken for 64 cycles is caught} -body {
     lindex [short_figures conv_short_channel.log conv_short_model.txt [patched count_half_length.patch]] 2
 } -result 8.1472
 
+test bug-edge-full-supply {edges found at the full supply are caught} -body {
+    lindex [short_figures conv_short_channel.log conv_short_model.txt [patched edge_full_supply.patch]] 8
+} -result 5.5000
+
 test main-outside-signoff {the script fails outside a signoff command bench} -body {
     set saved [array get env SIGNOFF_*]
     array unset env SIGNOFF_*
