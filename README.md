@@ -106,9 +106,9 @@ then an exponential with the loop's time constant for the rest of p2, and the ou
 clipped at the swing. The comparator fires at the start of p1 on the output that the last
 p2 left, with its offset. Its parameters are plusargs with nominal defaults.
 
-Two command benches of signoff/cicstep.toml, agree and inl (benches/model.tcl), first run
-the project's own block decks at the corner through signoff's header and cell netlist, and
-take the model's parameters from them and from nothing else.
+Two command benches of signoff/cicstep.toml, conv_short and inl (benches/model.tcl), first
+run the project's own block decks at the corner through signoff's header and cell netlist,
+and take the model's parameters from them and from nothing else.
 
 | Parameter | Block run |
 |---|---|
@@ -119,10 +119,14 @@ take the model's parameters from them and from nothing else.
 | OTA offset drift a cycle | offset, without mismatch |
 | comparator offset | comparator_offset, without mismatch |
 
-agree then runs benches/agree.sp on transistors (short conversions of -0.6 and +0.6 V, then
-the short test mode) and the same sequence on the model in Icarus (model/agree_tb.sv), and
-prints the difference of the combined results in lower-step quanta 2·K·Vr1/N and the
-difference of the counts, with the count against L·K from the capacitors. inl runs the
+conv_short then runs benches/conv_short.sp on transistors, short conversions of 0, +0.6 and
+-0.6 V followed by the short test mode (386 cycles), and the same sequence on the model in
+Icarus (model/agree_tb.sv). It prints the conversion row's error after the zero-input
+result, the residue-corrected results, the difference of the combined results at ±0.6 V in
+lower-step quanta 2·K·Vr1/N, the difference of the counts and the count against L·K from
+the capacitors. The channel deck's edge margin and CPU a cycle are taken from its
+edges.txt and log by the procedures of benches/channel_post.tcl, because a command bench
+has no post step. inl runs the
 model compiled by Verilator (model/inl_tb.sv): its own test mode with L = 1024, the K word
 written back, then every code transition over ±0.7 V found by bisection to 1/32 of a step.
 It does so with the DAC2 ratio at 0.8, 1.0 and 1.2 times the extracted K and the
@@ -256,6 +260,14 @@ place of 10 ns saved 7% of the iterations with the same codes. Looser error cont
 more but changed decisions or hid a real latch race (doc/notes/latch-flip-on-long-steps.md,
 doc/notes/ins-latch-race.md), so it was not used.
 
+Since that run, conv_short and agree have been merged into one bench, conv_short, whose
+channel deck runs the three short conversions and the test mode in 386 cycles in place of
+254 and 302. The rows now fix 2502 transistor cycles of the whole channel. The figures
+above predate the merge. In a work-tree run of 2026-12-21 at tt on a loaded machine
+(`signoff sim signoff/cicstep.toml conv_short --corner tt`), the merged deck took 769 s of
+transient analysis (1.99 s a cycle), the six block decks 59 s of analysis, and the bench
+14.4 minutes of wall time.
+
 ## Production test
 
 The tester procedure, tester/tester.tcl, runs on every die and writes its K word. It
@@ -299,7 +311,7 @@ tclsh tester/tester.tcl -quick -record tests/cases/tester/quick.txt
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the drawn core, the sequencer and the model, then runs short conversions of 0, +0.6 and -0.6 V on transistors at tt, printing a line as each conversion ends and a table of input, Qupper, Qlower, result and error at the end (about 16 CPU-minutes; 1129 s of wall time in a run of 2026-12-21 on a loaded machine) |
+| `make` | builds the netlists, the drawn core, the sequencer and the model, then runs the conv_short bench at tt (short conversions of 0, +0.6 and -0.6 V and the short test mode on transistors, then the model), printing a line as each run ends and a table of input, Qupper, Qlower, result and error at the end with the rows' figures (about 14 CPU-minutes; the bench took 864 s of wall time in a work-tree run of 2026-12-21 on a loaded machine) |
 | `make test` | builds everything and runs the whole check: every test of tests/ and `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make noise` | the noise estimate of the datasheet at the four corners |
