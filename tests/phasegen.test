@@ -47,7 +47,7 @@ proc source_line {name wave} {
 }
 
 # Runs benches/phasegen.ctl, or a patched copy, on the case's signals with the deck's own
-# save line, a 1.8 V supply and 1.5 uA from vpg, and returns the deck's six figures.
+# save line, a 1.8 V supply and 1.5 uA from vpg, and returns the deck's seven figures.
 # The run writes its points on the 1 ns grid of the step (interp), where every edge of the
 # cases starts and ends, so the states counted point by point are known exactly.
 proc phasegen {case {patch {}} {stop 6.05u}} {
@@ -60,19 +60,11 @@ proc phasegen {case {patch {}} {stop 6.05u}} {
         set name $case.[file rootname $patch]
     }
     set deck [list "* phasegen.ctl on $case" ".options interp" "vvdd vdd 0 1.8" \
-        "vpg vddpg 0 1.8" "ipg vddpg 0 1.5u" ".subckt stub"]
-    set signals [signals $case]
-    if {[dict exists $signals inen_l]} {
-        lappend deck [source_line inen_l [dict get $signals inen_l]]
-        dict unset signals inen_l
-    } else {
-        lappend deck "rstub stub 0 1k"
-    }
-    lappend deck .ends "xdut stub"
-    dict for {signal wave} $signals { lappend deck [source_line $signal $wave] }
+        "vpg vddpg 0 1.8" "ipg vddpg 0 1.5u"]
+    dict for {signal wave} [signals $case] { lappend deck [source_line $signal $wave] }
     lappend deck .control [deck_save] "tran 1n $stop" "source $ctl" .endc .end
     set output [run_deck phasegen $name $deck]
-    return [printed_figures $output {gap_ns bp_delay_ns ctl_margin_ns bank_wrong_states edge_ns idd_ua}]
+    return [printed_figures $output {gap_ns bp_delay_ns ctl_margin_ns bank_wrong_states edge_ns idd_ua inen_lead_ns}]
 }
 
 # KNOWN TIMING
@@ -83,9 +75,23 @@ proc phasegen {case {patch {}} {stop 6.05u}} {
 # the first switch edges come at 2010 (inx), 3510 (r1l, r2h), 4011 (inx) and 5011 (rsw),
 # so the margin is min(6, 506, 7, 7) = 6 ns. Every edge is a 2 ns ramp, 1.6 ns from 10% to
 # 90%, except the 4 ns r1h edge at 2510, so the slowest edge is 3.2 ns. vpg gives 1.5 uA.
+# inen crosses at 2010 and 4010 and p1d rises at 2013 and 4013, so it leads by 3 ns.
 test good {a correct phase generator} -body {
     phasegen good
-} -result {6 2 6 0 3.2 1.5}
+} -result {6 2 6 0 3.2 1.5 3}
+
+# ENABLE LEAD
+test late-enable {inen rising at 2012 leads p1d by 1 ns, against 3 ns at the fall} -body {
+    lindex [phasegen late_enable] 6
+} -result 1
+
+test late-disable {inen falling at 4012.5 leads p1d by 0.5 ns, against 3 ns at the rise} -body {
+    lindex [phasegen late_disable] 6
+} -result 0.5
+
+test enable-after-p1d {inen rising at 2015 comes 2 ns after p1d} -body {
+    lindex [phasegen enable_after_p1d] 6
+} -result -2
 
 # WORST GAP AND MARGIN
 test narrow-rise {p1 and p1d rising at 4009 and 4010 give min(6, 7, 5, 6) = 5 ns} -body {
@@ -120,9 +126,9 @@ test no-p2d {no p2d gives no gap and no margin} -body {
     lmap index {0 2} { lindex [phasegen no_p2d] $index }
 } -result {missing missing}
 
-test no-enable {no latched enable gives no state count} -body {
-    lindex [phasegen no_inen] 3
-} -result missing
+test no-enable {no enable gives no state count and no lead} -body {
+    lmap index {3 6} { lindex [phasegen no_inen] $index }
+} -result {missing missing}
 
 test short-run {a run that ends at 5.1 us gives no margin and no state count} -body {
     lmap index {2 3} { lindex [phasegen good {} 5.1u] $index }
@@ -156,6 +162,10 @@ test bug-edge-factor {a slowest edge twice too slow is caught} -body {
 test bug-current-sign {a supply current without its minus sign is caught} -body {
     lindex [phasegen good current_sign.patch] 5
 } -result -1.5
+
+test bug-lead-sign {the enable lead taken the wrong way round is caught} -body {
+    lindex [phasegen good lead_sign.patch] 6
+} -result -3
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
