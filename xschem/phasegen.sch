@@ -17,23 +17,25 @@ of PMOS switch gates and wire, and
 the p1 and cclk drivers.} 180 170 0 0 0.2 0.2 {}
 T {MP4, MN4: p1 carries about 30 fF of 
 NMOS switch gates and wire, and 
-75 fF of the lag stage's long gates.} 400 170 0 0 0.2 0.2 {}
+65 fF of the lag stage's long gates.} 400 170 0 0 0.2 0.2 {}
 T {MP5, MN5: comparator clock, 
 about 25 fF, on its own driver 
 so that its kick stays off p1.} 620 170 0 0 0.2 0.2 {}
-T {Lag stage. MP6 0.42/4 LVT lets p1d fall 
-2 to 6 ns after p1, the bottom-plate lag. 
-MN6, MN7 are 0.42/8 LVT in series, so 
-p1d rises about 4 ns after p1 at ff_cold, 
-after the sequencer's levels have settled. 
-LVT keeps the spread across corners low.} 840 480 0 0 0.2 0.2 {}
+T {Lag stage. MP6 0.42/1.5 LVT lets p1d fall 
+0.6 to 1.6 ns after p1, the bottom-plate lag. 
+MN6, MN7 are 0.42/8 LVT in series, so p1d 
+rises 3.7 ns after p1 at ff_cold and more at 
+the other corners, after the sequencer's 
+levels have settled. LVT keeps the spread 
+across corners low.} 840 480 0 0 0.2 0.2 {}
 T {Gap stage. MP8, MP9 0.42/5 LVT in 
-series set the non-overlap gap, 4 ns 
-at ff_cold and 11 ns at ss_hot. 
-MN9 only has to clear g1 within p1.} 1280 480 0 0 0.2 0.2 {}
-T {s1 and s2 are p1d and p2d inverted, 
-so the OAI gates and inx use them 
-as they are, with no extra inverter.} 840 1180 0 0 0.2 0.2 {}
+series set the non-overlap gap, 4.0 ns 
+at ff_cold and 11.2 ns at ss_hot. 
+MN9 at minimum length clears g1 at once.} 1280 480 0 0 0.2 0.2 {}
+T {MP13 as MP6. MN13 at minimum length, 
+so p2d rises with p2. s1 and s2 are p1d 
+and p2d inverted, so the OAI gates and 
+inx use them with no extra inverter.} 840 1180 0 0 0.2 0.2 {}
 T {ins = p1d and inen. inen changes about 2 ns after p1 rises, 
 ahead of p1d, so the bank never samples on a stale level. 
 inx = p2d or not inen: a disabled bank keeps its bottom plates 
@@ -132,7 +134,7 @@ C {lab_pin.sym} 640 300 0 0 {name=l10g lab=p1b}
 C {lab_pin.sym} 680 270 0 1 {name=l10d lab=cclk}
 C {lab_pin.sym} 680 330 0 1 {name=l10s lab=vss}
 C {lab_pin.sym} 680 300 0 1 {name=l10b lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 0 0 0 {name=MP6 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 0 0 0 {name=MP6 L=1.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 0 0 0 {name=l11g lab=p1}
 C {lab_pin.sym} 900 -30 0 1 {name=l11s lab=vdd}
 C {lab_pin.sym} 900 30 0 1 {name=l11d lab=s1}
@@ -167,7 +169,7 @@ C {lab_pin.sym} 1300 100 0 0 {name=l17g lab=p1d}
 C {lab_pin.sym} 1340 70 0 1 {name=l17s lab=gap1}
 C {lab_pin.sym} 1340 130 0 1 {name=l17d lab=g1}
 C {lab_pin.sym} 1340 100 0 1 {name=l17b lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 300 0 0 {name=MN9 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 300 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 300 0 0 {name=l18g lab=p1d}
 C {lab_pin.sym} 1340 270 0 1 {name=l18d lab=g1}
 C {lab_pin.sym} 1340 330 0 1 {name=l18s lab=vss}
@@ -202,21 +204,16 @@ C {lab_pin.sym} 420 1000 0 0 {name=l24g lab=p2b}
 C {lab_pin.sym} 460 970 0 1 {name=l24d lab=p2}
 C {lab_pin.sym} 460 1030 0 1 {name=l24s lab=vss}
 C {lab_pin.sym} 460 1000 0 1 {name=l24b lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 700 0 0 {name=MP13 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 700 0 0 {name=MP13 L=1.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 700 0 0 {name=l25g lab=p2}
 C {lab_pin.sym} 900 670 0 1 {name=l25s lab=vdd}
 C {lab_pin.sym} 900 730 0 1 {name=l25d lab=s2}
 C {lab_pin.sym} 900 700 0 1 {name=l25b lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1000 0 0 {name=MN13 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1000 0 0 {name=MN13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1000 0 0 {name=l26g lab=p2}
 C {lab_pin.sym} 900 970 0 1 {name=l26d lab=s2}
-C {lab_pin.sym} 900 1030 0 1 {name=l26s lab=lag2}
+C {lab_pin.sym} 900 1030 0 1 {name=l26s lab=vss}
 C {lab_pin.sym} 900 1000 0 1 {name=l26b lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1100 0 0 {name=MN14 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 1100 0 0 {name=l27g lab=p2}
-C {lab_pin.sym} 900 1070 0 1 {name=l27d lab=lag2}
-C {lab_pin.sym} 900 1130 0 1 {name=l27s lab=vss}
-C {lab_pin.sym} 900 1100 0 1 {name=l27b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 700 0 0 {name=MP14 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 700 0 0 {name=l28g lab=s2}
 C {lab_pin.sym} 1120 670 0 1 {name=l28s lab=vdd}
@@ -237,7 +234,7 @@ C {lab_pin.sym} 1300 800 0 0 {name=l31g lab=p2d}
 C {lab_pin.sym} 1340 770 0 1 {name=l31s lab=gap2}
 C {lab_pin.sym} 1340 830 0 1 {name=l31d lab=g2}
 C {lab_pin.sym} 1340 800 0 1 {name=l31b lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 1000 0 0 {name=MN16 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 1000 0 0 {name=MN16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 1000 0 0 {name=l32g lab=p2d}
 C {lab_pin.sym} 1340 970 0 1 {name=l32d lab=g2}
 C {lab_pin.sym} 1340 1030 0 1 {name=l32s lab=vss}
