@@ -36,7 +36,7 @@ cloadn outn 0 25f
 
 * SWITCH CONTROLS
 * reset for cycles 0 to 4, the input bank in cycle 5, then idle; levels move in the gap
-* between p2 and the next p1, as phasegen's latches move them
+* between p2 and the next p1, where every switch they steer is open
 xdrive vdd rst inen p1 p1b p2 p2b ins insb inx inxb r1c r1cb r1h r1hb r1l r1lb
 + r2c r2cb r2h r2hb r2l r2lb rsw rswb switch_drive
 vrst rst 0 pwl(0 1 5.002u 1 5.003u 0)

@@ -32,7 +32,7 @@ the CI run named under Results). A test mode measures K on the chip.
               +------^-------+                                     |   |             |--> busy, done
                      | switch controls                             |   +------+--^---+
               +------+-------+<------------------------------------+          |  |
-   clk ------>|   phasegen   |<------------ levels, sky130_fd_sc_hd buffers --+  |
+   clk ------>|   phasegen   |<------------ levels, levelbuf drivers ---------+  |
               |              |------------------------------------- p1 ----------+
               +--------------+
 
@@ -46,7 +46,8 @@ the CI run named under Results). A test mode measures K on the chip.
 | cmfb | switched-capacitor common-mode feedback |
 | ota_bias | beta multiplier with start-up in res_high_po, and the VCM (0.8 V) and VCMI (0.5 V) taps across the references |
 | comparator | StrongARM with a NAND SR latch, clocked by p1 |
-| phasegen | non-overlapping phases p1 and p2 with the bottom-plate copies p1d and p2d, and the switch controls from D and the sequencer's levels, in sky130_fd_sc_hd cells |
+| phasegen | non-overlapping phases p1 and p2 with the bottom-plate copies p1d and p2d, and the switch controls from D and the sequencer's levels, 103 hand-sized transistors with inverter delays |
+| levelbuf | two-inverter driver between each sequencer level and phasegen, and between the comparator and the sequencer |
 | sequencer | the conversion and test-mode sequence, the two up-down counters and the K register (rtl/sequencer.sv) |
 
 ## Pins
