@@ -136,6 +136,61 @@ The reruns of settle and leak were made on the work tree at commit 0b2c112, wher
 start the output common mode at VCM (see below), with ``signoff sim crossings/crossings.toml``
 for each bench and corner.
 
+Phase generator without latches
+-------------------------------
+
+After phasegen was redrawn as a hand-sized transistor cell and the sequencer moved to p1,
+its bench, startup and comparator were rerun at every crossing on the work tree on
+2026-12-21 (commit that adds these rows), with ``signoff sim crossings/crossings.toml``
+for each bench and corner. inen lead is the time by which the enable at phasegen's input
+crosses ahead of p1d's rise, when ins may open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure (limit)
+     - ff_hot_low
+     - ff_hot_high
+     - ss_cold_high
+     - ss_passives_low
+     - ff_passives_high
+   * - phasegen, gap (≥ 3 ns)
+     - 8.52
+     - 6.21
+     - 6.04
+     - 11.24
+     - 4.00
+   * - phasegen, bank states (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - phasegen, bottom-plate lag (ns)
+     - 1.07
+     - 0.81
+     - 1.06
+     - 1.56
+     - 0.61
+   * - phasegen, inen lead (ns)
+     - 5.87
+     - 4.51
+     - 2.72
+     - 9.04
+     - 1.47
+   * - startup, slower ramp (≤ 20 µs)
+     - 11
+     - 9
+     - 8
+     - 11
+     - 8
+   * - comparator, wrong decisions (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
 Failures and what was done
 --------------------------
 
