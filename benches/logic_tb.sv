@@ -36,7 +36,7 @@ module logic_tb;
   cicstep_model dut (.*);
 
   // CLOCKS
-  // p1 rises 6 to 14 ns after clk and falls a gate delay after it. The bench drives the
+  // p1 rises 4 to 14 ns after clk and falls a gate delay after it. The bench drives the
   // host inputs on clk's falling edge and reads the outputs just after p1 rises.
   localparam real P1_RISE = 10.0;
   localparam real P1_FALL = 1.0;

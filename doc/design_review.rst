@@ -23,12 +23,14 @@ that the part is not built yet. Its figures come from the schematic, in the CI r
        part of that step in Ci, enough to move a short conversion at +0.6 V by 5.7 mV
        and a full conversion at +0.45 V by about 3 mV.
      - blocks conv_short, conv_full and model agreement
-     - phasegen holds every level in a latch that is transparent only while p1 is
-       high, and the comparator is clocked by p1, so no level or decision reaches a
-       switch gate before p2d has fallen.
+     - phasegen held every level in a latch that was transparent only while p1 was
+       high. Since the second revision the sequencer itself is clocked by p1, so its
+       levels move after p2d has fallen, and the comparator is clocked by p1, so no level
+       or decision reaches a switch gate before p2d has fallen.
      - Every channel deck prints edge_margin_ns, the smallest time from p2d falling to
-       a latched level or decision edge: 4.1 to 6.8 ns over the channel decks and
-       corners, with conv_short and conv_full exact at every corner run.
+       a level or decision edge at phasegen's inputs: 4.14 to 8.65 ns in conv_short
+       over the corners (work-tree run at 19e654c's code), with conv_short and conv_full
+       exact at every corner run.
    * - R2
      - The model agreement row had no defined quantum. Qupper is odd and Qlower even,
        so the combined result moves in steps of 2·K·Vr1/N, and one count of Qlower
@@ -236,6 +238,65 @@ run of 2026-12-21 at commit 9ec29f0, unless a row names another run.
      - The decks start the outputs at VCM and cmc at cmref by .ic
        (doc/notes/common-mode-at-operating-point.md).
      - settle and leak at every corner, and their crossings rerun (doc/crossings.rst)
+
+Review of the cheaper channel
+-----------------------------
+
+The second revision of the plan (a phase generator without latches, the sequencer on p1
+and one short-conversion bench) went through the same review, as rows R11 to R15 of the
+plan's review. The rows below are the ones this revision builds. R9, R10 and R12 belong to
+the third step, which is not built yet. Figures come from the schematic cells with the
+extracted integrator, in the work-tree signoff run of 2026-12-21 at commit 19e654c's code,
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Removing the latches alone leaves the whole run near 185 CPU-minutes, past the
+       cut-off on a machine of two cores.
+     - serious: CI cannot land on 2 cores
+     - phasegen hand-sized without kit cells or latches (103 transistors against 182),
+       levelbuf drivers instead of kit buffers, so no channel deck includes the
+       standard-cell library, and conv_short and agree merged into one bench of 386
+       cycles a corner instead of 556.
+     - CPU_PLACEHOLDER
+   * - R13
+     - With the sequencer on p1, the host's inputs are taken 6 to 14 ns after clk, so a
+       host changing start near clk's rising edge starts a run a cycle later at one
+       corner than at another.
+     - minor
+     - The inputs are specified against p1's rising edge and changed on clk's falling
+       edge. The flow declares p1 as the sequencer's clock with 4 to 14 ns of source
+       latency behind a virtual clk (p1 rises 4.9 to 13.6 ns after clk in the phasegen
+       bench).
+     - logic bench (0 failures, inputs driven on clk's falling edge) and the flow (setup
+       287.19 ns, hold 0.265 ns, 0 violations)
+   * - R14
+     - The plan called the reset switches p1 switches.
+     - minor
+     - Wording corrected. rsw and rswb follow rst through phasegen's own inverter pair in
+       both phases.
+     - the phasegen bench's level margin includes the rsw edges (6.34 ns at worst,
+       ff_cold)
+   * - R15
+     - inen moves about 1 ns after p1 rises and p1d 2 to 3 ns after it, under 1 ns of
+       margin at ff_cold, and a late fall of inen at the handover would sample the input
+       once more.
+     - serious if the margin closes
+     - ins opens on p1d's rise, which two 0.42/8 LVT NMOS in series keep slow, so the
+       bank connects only after the sequencer's levels have settled. The phasegen bench
+       drives the levels from flops clocked by p1 with the sequencer's own 1 ns delay,
+       through levelbuf, and prints the lead of inen over p1d.
+     - phasegen at every corner (inen lead 1.49 ns at ff_cold, 4.03 to 9.04 ns at the
+       others, 0 wrong bank states) and at the crossings (1.47 ns at worst, doc/crossings.rst);
+       conv_short exact at every corner
 
 Checked and found sound
 -----------------------

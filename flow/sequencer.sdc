@@ -2,13 +2,13 @@ set period 1000.0
 set io_delay [expr {0.2 * $period}]
 
 # CLOCKS
-# clk drives only phasegen, so it is virtual here, and p1 rises 6 to 14 ns after it.
+# clk drives only phasegen, so it is virtual here, and p1 rises 4 to 14 ns after it.
 # Between p1's own registers the spread of that latency is removed by clock reconvergence
 # pessimism removal only once the clocks are propagated, so an ideal-clock hold report
 # before CTS shows up to 8 ns of false violation.
 create_clock -name clk -period $period
 create_clock -name p1 -period $period [get_ports p1]
-set_clock_latency -source -min 6 [get_clocks p1]
+set_clock_latency -source -min 4 [get_clocks p1]
 set_clock_latency -source -max 14 [get_clocks p1]
 
 # I/O

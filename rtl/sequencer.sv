@@ -1,7 +1,7 @@
 // Conversion and test-mode sequencer of the cicstep channel, clocked by p1, with its two decision counters.
 `timescale 1ns / 1ps
 module sequencer (
-  input  logic               p1,      // from phasegen, rising 6 to 14 ns after clk
+  input  logic               p1,      // from phasegen, rising 4 to 14 ns after clk
   input  logic               rst_n,
   input  logic               start,
   input  logic               tm,

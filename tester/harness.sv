@@ -5,7 +5,7 @@ module harness;
   localparam integer STDIN  = 32'h8000_0000;
   localparam integer STDOUT = 32'h8000_0001;
   localparam real    HALF_PERIOD = 500.0;  // 1 MHz
-  localparam real    P1_RISE     = 10.0;   // p1 rises 6 to 14 ns after clk
+  localparam real    P1_RISE     = 10.0;   // p1 rises 4 to 14 ns after clk
   localparam real    P1_FALL     = 1.0;    // and falls a gate delay after it
 
   // PINS

@@ -182,7 +182,7 @@ Every width holds that code (result ±1,118,192 at k_word = 4095 fits in 22 bits
 
 The flow (flow/flow.tcl, with flow/config.mk and flow/sequencer.sdc) runs the kit's
 OpenROAD flow scripts on the sequencer alone for sky130hd, reading the RTL with
-read_slang. Its clock is p1 at 1 MHz on the p1 port, 6 to 14 ns behind a virtual clk. The
+read_slang. Its clock is p1 at 1 MHz on the p1 port, 4 to 14 ns behind a virtual clk. The
 host inputs settle 200 ns after clk's falling edge and the comparator's decision 200 ns
 after p1 rises. The levels must settle 200 ns before p1 falls, ahead of p2, and the host
 outputs 200 ns before p1 rises again. It repairs and times two corners, ss at -40 C and

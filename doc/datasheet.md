@@ -84,7 +84,7 @@ the CI run named under Results). A test mode measures K on the chip.
 ## Conversion timing
 
 phasegen makes p1 while clk is high and p2 while it is low, and p1 clocks the sequencer.
-p1 rises 6 to 14 ns after clk, once p2d has fallen, so the levels change while every p2
+p1 rises 4 to 14 ns after clk, once p2d has fallen, so the levels change while every p2
 switch is open and each level acts from the following p2. phasegen gates the switch
 controls from the levels directly, with no latches. The comparator decides at the start of
 p1 and its SR latch holds D to the next p1, so the sequencer counts D on p1's falling
@@ -92,14 +92,14 @@ edge.
 
 The host's inputs (start, tm, short, k_word and k_load) are taken at p1's rising edge and
 must be changed on clk's falling edge. An input changed near clk's rising edge could be
-taken a cycle later at one corner than at another, because p1's rising edge moves by 8 ns
+taken a cycle later at one corner than at another, because p1's rising edge moves by 9 ns
 over the corners. start is taken while the channel is idle. busy, done and result change
 at p1's rising edge, and upper and lower at its falling edge.
 
 | Edge | Time | Event |
 |---|---|---|
 | clk rises | 0 | p2 ends |
-| p1 rises | 6 to 14 ns | host inputs taken, comparator decides, levels, busy, done and result change |
+| p1 rises | 4 to 14 ns | host inputs taken, comparator decides, levels, busy, done and result change |
 | clk falls | 500 ns | host changes its inputs |
 | p1 falls | shortly after clk falls | D counted in upper or lower |
 
