@@ -246,8 +246,8 @@ The second revision of the plan (a phase generator without latches, the sequence
 and one short-conversion bench) went through the same review, as rows R11 to R15 of the
 plan's review. The rows below are the ones this revision builds. R9, R10 and R12 belong to
 the third step, which is not built yet. Figures come from the schematic cells with the
-extracted integrator, in the work-tree signoff run of 2026-12-21 at commit 19e654c's code,
-unless a row names another run.
+extracted integrator, in the clean-clone CI run of 2026-12-21 at commit a59d118 on eight
+cores, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,11 @@ unless a row names another run.
        levelbuf drivers instead of kit buffers, so no channel deck includes the
        standard-cell library, and conv_short and agree merged into one bench of 386
        cycles a corner instead of 556.
-     - CPU_PLACEHOLDER
+     - the whole ``.ci/run`` of a59d118 beside main at d69252b on one machine (README, CPU
+       time): 57.7 against 80.2 CPU-minutes pinned to two cores (29.7 minutes of wall
+       time, inside CI's 120) and 55.7 against 77.5 on eight cores (8.3 minutes). The
+       ratio of 0.72 misses the target of 0.60 and stands in signoff/pending as
+       channel_cpu (doc/notes/channel-cpu-per-cycle.md).
    * - R13
      - With the sequencer on p1, the host's inputs are taken 6 to 14 ns after clk, so a
        host changing start near clk's rising edge starts a run a cycle later at one
@@ -277,7 +281,7 @@ unless a row names another run.
        latency behind a virtual clk (p1 rises 4.9 to 13.6 ns after clk in the phasegen
        bench).
      - logic bench (0 failures, inputs driven on clk's falling edge) and the flow (setup
-       287.19 ns, hold 0.265 ns, 0 violations)
+       285.21 ns, hold 0.269 ns, 0 violations)
    * - R14
      - The plan called the reset switches p1 switches.
      - minor

@@ -44,10 +44,10 @@ handover of a conversion are over.
 The datasheet, doc/datasheet.md, holds every row of the specification with its figure at
 each corner, the timing, the K calibration, the mismatch spreads, a noise estimate and the
 main curves. The figures below come from the clean-clone CI run of `.ci/run` on 2026-12-21
-at commit cf6aa01 (empty HOME, eight cores). The runs at 4191f51 and af52ef0 on eight
-cores and at ca21143 pinned to two cores gave every row figure again unchanged. All three ended SIGNOFF
-OPEN for the channel, with every spec row met and the one open item on the pending list,
-and SIGNOFF PASS for the drawn integrator. Transistor figures come from the schematic cells with the drawn integrator's
+at commit a59d118 (empty HOME, eight cores). It ended SIGNOFF OPEN for the channel, with
+every spec row met and only pending items open, and SIGNOFF PASS for the drawn integrator.
+The run of the same commit pinned to two cores gave the same spec/values.csv (CPU time,
+below). Transistor figures come from the schematic cells with the drawn integrator's
 extraction wherever a bench contains the integrator (capacitance only). The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V,
 -40 C), with the resistors and capacitors at their corner. A blank corner was not run,
@@ -59,17 +59,17 @@ because its row is stated at fewer corners.
 | OTA phase margin, p2 / p1 network (°) | ≥ 60 / ≥ 45 | 78.8 / 74.3 | 79.9 / 72.5 | 79.6 / 74.2 | 78.1 / 74.0 | schematic, extracted array |
 | Common-mode loop phase margin (°) | ≥ 45 | 85.6 | 86.4 | 88.3 | 84.8 | schematic, extracted array |
 | Start-up after a supply ramp (µs) | ≤ 20 | 9 | 8 | 9 | 9 | schematic, extracted array |
-| Vr1 step error from 400 ns to the end of p2 (%) | ≤ 0.05 | 0.000038 | 0.000038 | 0.00011 | 0.000038 | schematic, extracted array |
+| Vr1 step error from 400 ns to the end of p2 (%) | ≤ 0.05 | 0.0013 | 0.0044 | 0.0010 | 0.0029 | schematic, extracted array |
 | Short conversion error at ±0.6 V (mV) | ≤ 5 | 0 | 0 | 0 | 0 | schematic, extracted array |
 | Full conversion error at +0.45 V (mV) | ≤ 2 | 0 | | | | schematic, extracted array |
-| Untrimmed input offset, mean ± 3σ of 30 samples (mV) | ±10 | -4.6 to 6.6 | | | | schematic, extracted array |
-| Supply current (mA) | ≤ 0.4 | 0.096 | | | | schematic, extracted array |
+| Untrimmed input offset, mean ± 3σ of 30 samples (mV) | ±10 | -4.3 to 6.7 | | | | schematic, extracted array |
+| Supply current (mA) | ≤ 0.4 | 0.094 | | | | schematic, extracted array |
 | Result shift for a 100 mV supply step (mV, stretch) | ≤ 2 | 0 | 0 | 0 | 0 | schematic, extracted array |
-| INL over ±0.7 V, K off by up to 20% (mV) | ≤ 0.8 (stretch 0.4) | | 0.222 | 0.212 | | model |
-| Model against transistors, short conversion (quanta) | ≤ 1 | 0.12 | 0 | 0 | 0 | transistors and model |
+| INL over ±0.7 V, K off by up to 20% (mV) | ≤ 0.8 (stretch 0.4) | | 0.275 | 0.221 | | model |
+| Model against transistors, short conversion (quanta) | ≤ 1 | 0.12 | 0.11 | 0 | 0 | transistors and model |
 | Model against transistors, 128-cycle count (counts) | ≤ 2 | 0 | 0 | 0 | 0 | transistors and model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
-| Setup and hold slack, slow and fast (ns), routing violations | ≥ 0, ≥ 0, 0 | 295.2, 0.265, 0 | | | | OpenROAD flow |
+| Setup and hold slack, slow and fast (ns), routing violations | ≥ 0, ≥ 0, 0 | 285.2, 0.269, 0 | | | | OpenROAD flow |
 
 The project rows (test-mode count against L·K at 0.22 to 0.27 counts, the OTA gain at
 125 C and 1.62 V at 67.3 dB, the leak at 123 to 153 ppm a cycle, K under mismatch at
@@ -193,10 +193,10 @@ router's last violation count to check_antennas' count. The flow's output stays 
 build/flow.
 
 The flow figures come from `tclsh flow/flow.tcl`, the flow bench's command, run alone on
-2026-12-21 with rtl/sequencer.sv and flow/ as at commit 6301057, and the logic figures
+2026-12-21 with rtl/sequencer.sv and flow/ as at commit a59d118, and the logic figures
 from `signoff sim signoff/cicstep.toml logic --corner tt` on the same files. The routed
 block has 7,681 µm² of core at 37% utilisation. Its setup slack is set by the comparator's
-200 ns budget to p1's falling edge, less the 8 ns spread of p1's latency, not by the
+200 ns budget to p1's falling edge, less the 10 ns spread of p1's latency, not by the
 logic. The planted fault of the test mode (the second half counted without inversion) gave
 10 failures, the five test-mode cases in each run, when the logic bench ran on a patched
 copy of the same files. Before the sequencer moved to p1 it gave the same 10 in its own
@@ -207,66 +207,92 @@ row was stopped unfinished, because it is the whole spec.
 |---|---|---|---|
 | Unknown output bits after reset (of 48) | 0 | 0 | logic |
 | Logic bench failures, exact and nominal runs of 44 cases | 0 | 0 | logic |
-| Worst setup slack, slow and fast (ns) | ≥ 0 | 287.19 (slow), 290.86 (fast) | flow |
-| Worst hold slack, slow and fast (ns) | ≥ 0 | 0.879 (slow), 0.265 (fast) | flow |
+| Worst setup slack, slow and fast (ns) | ≥ 0 | 285.21 (slow), 288.88 (fast) | flow |
+| Worst hold slack, slow and fast (ns) | ≥ 0 | 0.894 (slow), 0.269 (fast) | flow |
 | Routing and antenna violations | 0 | 0 | flow |
 
 ## CPU time
 
-The whole `.ci/run` is over its budget. The clean-clone CI run at commit ca21143, pinned to
-two cores with `taskset -c 0,1` as on a two-core machine, took 130.1 minutes of wall time
-and 254.3 CPU-minutes (251.9 user, 2.4 system), against 200 CPU-minutes and CI's cut-off of
-120 minutes. On a two-core machine CI would be stopped before its verdict. The runs at
-cf6aa01 and 4191f51 on eight cores took 52.1 and 47.0 minutes and 297.5 and 281.2
-CPU-minutes, and the last one, at af52ef0 on eight cores, 53.6 minutes and 299.3
-CPU-minutes with the same figures. The miss stands in signoff/pending as channel_cpu, out of reach after three
-recorded attempts (doc/notes/channel-cpu-per-cycle.md).
+The whole `.ci/run` of this revision (commit a59d118) and of main at d69252b, the
+revision before phasegen lost its latches, ran on one machine (eight cores) on
+2026-12-21, each on a clean clone with an empty HOME, under GNU time with -v, which
+counts ngspice's children. The two pinned runs ran at the same time, d69252b on
+`taskset -c 0,1` and a59d118 on `taskset -c 2,3`, with nothing else heavy on the
+machine. The two runs on all cores ran one after the other on the otherwise idle
+machine. Every run ended SIGNOFF OPEN for the channel with only pending items open and
+SIGNOFF PASS for the drawn integrator, and a59d118 gave the same spec/values.csv in both
+of its runs.
 
-The table gives ngspice's analysis time summed over each bench's runs in the run at
-ca21143.
+| Run | d69252b wall (min) | d69252b CPU (min) | a59d118 wall (min) | a59d118 CPU (min) | CPU ratio | Target |
+|---|---|---|---|---|---|---|
+| pinned to two cores | 41.0 | 80.2 | 29.7 | 57.7 | 0.72 | ≤ 0.60 |
+| all eight cores | 13.5 | 77.5 | 8.3 | 55.7 | 0.72 | ≤ 0.60, and ≤ 30 min of wall time |
 
-| Bench | Runs | CPU (s) |
-|---|---|---|
-| conv_short | 4 corners, 254 cycles each | 4226 |
-| agree | 4 corners, 302 cycles and six block decks each | 3958 |
-| supply_step | 4 corners, 170 cycles each | 2508 |
-| conv_full | tt, 278 cycles | 849 |
-| offset | 30 samples at tt | 745 |
-| comparator_offset | 30 samples at tt | 323 |
-| settle | 4 corners | 289 |
-| comparator | 4 corners | 273 |
-| phasegen | 4 corners | 214 |
-| inl | 2 corners, six block decks each | 123 |
-| leak | 4 corners | 86 |
-| supply | tt | 40 |
-| startup | 4 corners, two ramps each | 40 |
-| ratio (integrator configuration) | 4 corners | 30 |
-| mismatch | 30 samples at tt | 17 |
-| ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 9 |
-| planted faults | input pair twice, cascode bias | 140 |
+CPU is user plus system time. The wall time on eight cores is met; the CPU ratio is
+missed on both. The miss stands in signoff/pending as channel_cpu with its best ratio,
+after the attempts recorded in doc/notes/channel-cpu-per-cycle.md.
 
-The other 23 CPU-minutes are the OpenROAD flow (10.0 CPU-minutes, 5.9 of them in the
-router's pin access, which the global and the detailed routing stage each run), the build,
-the tests of tests/ (20 to 30 s together in work-tree runs of 2026-12-21), the model runs in Icarus and Verilator, and
-ngspice's start-up in some 200 runs.
+ngspice's analysis time summed over each bench's runs, in seconds:
 
-The rows fix 3182 transistor cycles of the whole channel, and a cycle costs 3.5 s on
-average over the corners (5.1 s at ff_cold). To fit the budget it would have to cost under
-2.5 s. The cost follows the transistors and the kit's models: ngspice solves 1899 equations
-for 360 transistors, because each kit transistor carries a body-resistance network and
-drain and source resistances, and the phase generator's kit cells are half of the
-transistors. The leaner phase generator saved 6 to 9% a cycle, and a step cap of 20 ns in
-place of 10 ns saved 7% of the iterations with the same codes. Looser error control saved
-more but changed decisions or hid a real latch race (doc/notes/latch-flip-on-long-steps.md,
-doc/notes/ins-latch-race.md), so it was not used.
+| Bench | Runs | d69252b, 2 cores | a59d118, 2 cores | d69252b, 8 cores | a59d118, 8 cores |
+|---|---|---|---|---|---|
+| conv_short | d69252b: 4 corners, 254 cycles; a59d118: 4 corners, 386 cycles and six block decks each | 1136 | 1386 | 1100 | 1378 |
+| agree | d69252b: 4 corners, 302 cycles and six block decks each; a59d118: merged into conv_short | 1278 | — | 1312 | — |
+| supply_step | 4 corners, 170 cycles each | 761 | 624 | 753 | 614 |
+| conv_full | tt, 278 cycles | 284 | 249 | 280 | 232 |
+| offset | 30 samples at tt, 14 cycles each | 235 | 193 | 221 | 178 |
+| comparator_offset | 30 samples at tt | 119 | 129 | 118 | 118 |
+| comparator | 4 corners | 101 | 99 | 101 | 103 |
+| settle | 4 corners | 73 | 60 | 70 | 61 |
+| phasegen | 4 corners | 65 | 40 | 62 | 40 |
+| inl | 2 corners, six block decks each | 49 | 46 | 47 | 45 |
+| leak | 4 corners | 37 | 31 | 32 | 33 |
+| supply | tt | 14 | 11 | 14 | 10 |
+| startup | 4 corners, two ramps each | 14 | 14 | 13 | 14 |
+| ratio (integrator configuration) | 4 corners | 10 | 10 | 10 | 10 |
+| mismatch | 30 samples at tt | 7 | 10 | 7 | 7 |
+| ota_ac, cmfb_loop | 4 corners, and the hot low-supply point | 4 | 4 | 4 | 4 |
+| planted faults | input pair twice, cascode bias | 47 | 43 | 45 | 43 |
+| all ngspice analysis | | 4233 | 2949 | 4191 | 2890 |
+| rest of the run | | 577 | 514 | 460 | 453 |
+| whole run (user + system) | | 4810 | 3463 | 4651 | 3342 |
 
-Since that run, conv_short and agree have been merged into one bench, conv_short, whose
-channel deck runs the three short conversions and the test mode in 386 cycles in place of
-254 and 302. The rows now fix 2502 transistor cycles of the whole channel. The figures
-above predate the merge. In a work-tree run of 2026-12-21 at tt on a loaded machine
-(`signoff sim signoff/cicstep.toml conv_short --corner tt`), the merged deck took 769 s of
-transient analysis (1.99 s a cycle), the six block decks 59 s of analysis, and the bench
-14.4 minutes of wall time.
+The rest is the OpenROAD flow, the build, the tests of tests/, the model runs in Icarus
+and Verilator and ngspice's start-up in some 200 runs.
+
+CPU a clock cycle of each channel deck, in seconds (transient analysis over the deck's
+cycles):
+
+| Deck | Cycles | Corner | d69252b, 2 cores | a59d118, 2 cores | d69252b, 8 cores | a59d118, 8 cores |
+|---|---|---|---|---|---|---|
+| conv_short | 254 (d69252b), 386 (a59d118) | tt | 1.015 | 0.821 | 0.988 | 0.807 |
+| conv_short | 254 (d69252b), 386 (a59d118) | ss_cold | 1.035 | 0.843 | 0.989 | 0.830 |
+| conv_short | 254 (d69252b), 386 (a59d118) | ss_hot | 0.974 | 0.709 | 0.926 | 0.718 |
+| conv_short | 254 (d69252b), 386 (a59d118) | ff_cold | 1.446 | 0.955 | 1.428 | 0.956 |
+| agree | 302 (d69252b only) | tt | 0.869 | — | 0.897 | — |
+| agree | 302 (d69252b only) | ss_cold | 0.875 | — | 0.916 | — |
+| agree | 302 (d69252b only) | ss_hot | 0.835 | — | 0.870 | — |
+| agree | 302 (d69252b only) | ff_cold | 1.302 | — | 1.317 | — |
+| supply_step | 170 | tt | 1.028 | 0.859 | 1.007 | 0.845 |
+| supply_step | 170 | ss_cold | 1.090 | 0.912 | 1.043 | 0.861 |
+| supply_step | 170 | ss_hot | 0.953 | 0.821 | 0.969 | 0.792 |
+| supply_step | 170 | ff_cold | 1.404 | 1.077 | 1.412 | 1.116 |
+| conv_full | 278 | tt | 1.022 | 0.897 | 1.006 | 0.835 |
+
+conv_short and agree together went from 2413 to 1386 s on two cores (0.57), because the
+rows now fix 2502 cycles of the whole channel in place of 3182, and because a cycle costs
+14 to 34% less. The other channel decks gained only the cheaper cycle, and the other
+benches, the flow and the build hardly moved. Within 60% the channel decks of a59d118
+would have to cost about 25% less a cycle again. A cycle costs some 280 accepted time
+points, 30 to 60 at each of the clock phases' events, whatever the input. Of the levers
+tried next, leaner level buffers have nothing to save, dropping the comparator's clock
+driver saves under 2% of the iterations, and a lag half as long for the sampling gate
+saves 5% but lets ins turn on before the sequencer's levels have settled at ff_cold
+(doc/notes/channel-cpu-per-cycle.md).
+
+The same commit took 16.5 minutes and 112.0 CPU-minutes on eight cores in a clean-clone
+CI run earlier on 2026-12-21 on another machine, twice the CPU of the run above, so only
+runs on one machine are compared here.
 
 ## Production test
 
@@ -311,7 +337,7 @@ tclsh tester/tester.tcl -quick -record tests/cases/tester/quick.txt
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the drawn core, the sequencer and the model, then runs the conv_short bench at tt (short conversions of 0, +0.6 and -0.6 V and the short test mode on transistors, then the model), printing a line as each run ends and a table of input, Qupper, Qlower, result and error at the end with the rows' figures (about 14 CPU-minutes; the bench took 864 s of wall time in a work-tree run of 2026-12-21 on a loaded machine) |
+| `make` | builds the netlists, the drawn core, the sequencer and the model, then runs the conv_short bench at tt (short conversions of 0, +0.6 and -0.6 V and the short test mode on transistors, then the model), printing a line as each run ends and a table of input, Qupper, Qlower, result and error at the end with the rows' figures (about 6 CPU-minutes: its runs at tt took 344 s of ngspice analysis in the clean-clone CI run of 2026-12-21 at a59d118 pinned to two cores) |
 | `make test` | builds everything and runs the whole check: every test of tests/ and `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make noise` | the noise estimate of the datasheet at the four corners |

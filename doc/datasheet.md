@@ -162,12 +162,12 @@ channel idles in reset. Wait at least 10 µs before the first start.
 
 The VCM and VCMI tap string across the references draws about 12 µA from them, so behind
 a 20 Ω buffer Vr1 at the pins sits 0.39 to 0.56 mV low (0.79944 to 0.79961 V at the four
-corners, from the transfer block runs of the agree bench in the CI run named under
+corners, from the transfer block runs of the conv_short bench in the CI run named under
 Results). That is a gain error of about 0.06% that the model carries in its reference.
 
 ## Model parameters
 
-The model takes these figures from the block runs of the agree bench at each corner, in
+The model takes these figures from the block runs of the conv_short bench at each corner, in
 the CI run named under Results (schematic cells, drawn array extracted).
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
@@ -179,7 +179,7 @@ the CI run named under Results (schematic cells, drawn array extracted).
 | Steepest transfer slope (V/µs) | 18.3 | 17.8 | 15.8 | 21.6 |
 | Vr1 at the pins (V) | 0.79953 | 0.79957 | 0.79961 | 0.79944 |
 | Leak a cycle (ppm) | 124 | 139 | 152 | 135 |
-| Systematic input offset (mV) | 0.42 | 0.064 | -0.067 | 0.062 |
+| Systematic input offset (mV) | 0.45 | 1.15 | -0.076 | 0.17 |
 | Systematic comparator offset (mV) | -0.30 | -0.30 | -0.30 | -0.30 |
 
 The comparator offset search steps by 3 mV, so its systematic figure only says that the
@@ -189,7 +189,7 @@ offset lies within ±1.5 mV of -0.3 mV.
 
 <!-- BEGIN RESULTS -->
 These tables are written by tools/datasheet.tcl from spec/values.csv and spec/table.md of
-the clean-clone CI runs of 2026-12-21 at commits cf6aa01 and 4191f51 on eight cores and at ca21143 pinned to two cores (.ci/run, empty HOME), whose figures are identical. Edit the generator, not the tables.
+the clean-clone CI run of 2026-12-21 at commit a59d118 (eight cores). Edit the generator, not the tables.
 
 Channel (signoff/cicstep.toml):
 
@@ -200,28 +200,28 @@ Channel (signoff/cicstep.toml):
 | OTA phase margin, sampling phase | ≥ 45 | deg | 74.34 | 72.47 | 74.22 | 74.05 | schematic, drawn integrator extracted | met on the schematic |
 | Common-mode loop phase margin, worse of the two phases | ≥ 45 | deg | 85.58 | 86.38 | 88.35 | 84.84 | schematic, drawn integrator extracted | met on the schematic |
 | Bias start-up after a supply ramp | ≤ 20 | us | 9 | 8 | 9 | 9 | schematic, drawn integrator extracted | met on the schematic |
-| Full Vr1 step, error from 400 ns to the end of the phase | ≤ 0.05 | % | 3.751e-05 | 3.751e-05 | 0.0001126 | 3.751e-05 | schematic, drawn integrator extracted | met on the schematic |
+| Full Vr1 step, error from 400 ns to the end of the phase | ≤ 0.05 | % | 0.001313 | 0.004389 | 0.001013 | 0.002852 | schematic, drawn integrator extracted | met on the schematic |
 | Short conversion error at -0.6 and +0.6 V, zero-input result subtracted | ≤ 5 | mV | 0 | 0 | 0 | 0 | schematic, drawn integrator extracted | met on the schematic |
 | Full 274-cycle conversion error at +0.45 V | ≤ 2 | mV | 0 |  |  |  | schematic, drawn integrator extracted | met on the schematic |
-| Untrimmed input offset, mean and three sigma | -10 to 10 | mV | -4.625 to 6.554 (mean ± 3σ of 30) |  |  |  | schematic, drawn integrator extracted | met on the schematic |
-| Supply current during conversion | ≤ 0.4 | mA | 0.09619 |  |  |  | schematic, drawn integrator extracted | met on the schematic |
+| Untrimmed input offset, mean and three sigma | -10 to 10 | mV | -4.316 to 6.7 (mean ± 3σ of 30) |  |  |  | schematic, drawn integrator extracted | met on the schematic |
+| Supply current during conversion | ≤ 0.4 | mA | 0.09443 |  |  |  | schematic, drawn integrator extracted | met on the schematic |
 | Result shift for a 100 mV supply step in a short conversion (stretch) | ≤ 2 | mV | 0 | 0 | 0 | 0 | schematic, drawn integrator extracted | met on the schematic (stretch) |
-| INL over +-0.7 V after the test-mode K, K off by up to 20% | ≤ 0.8 | mV |  | 0.2216 | 0.2123 |  | model, block runs on the schematic cells and the drawn array | met on the schematic |
-| INL stretch (stretch) | ≤ 0.4 | mV |  | 0.2216 | 0.2123 |  | model, block runs on the schematic cells and the drawn array | met on the schematic (stretch) |
-| Model against transistors, short conversion combined result | ≤ 1 | LSB | 0.1248 | 0 | 0 | 0 | transistors against the model | met on the schematic |
+| INL over +-0.7 V after the test-mode K, K off by up to 20% | ≤ 0.8 | mV |  | 0.2747 | 0.2212 |  | model, block runs on the schematic cells and the drawn array | met on the schematic |
+| INL stretch (stretch) | ≤ 0.4 | mV |  | 0.2747 | 0.2212 |  | model, block runs on the schematic cells and the drawn array | met on the schematic (stretch) |
+| Model against transistors, short conversion combined result | ≤ 1 | LSB | 0.1248 | 0.1125 | 0 | 0 | transistors against the model | met on the schematic |
 | Model against transistors, 128-cycle test-mode count | ≤ 2 | counts | 0 | 0 | 0 | 0 | transistors against the model | met on the schematic |
 | Sequencer bench failures | ≤ 0 | failures | 0 |  |  |  | RTL in Icarus | met |
 | Unknown outputs after reset | ≤ 0 | outputs | 0 |  |  |  | RTL in Icarus | met |
-| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 | ns | 295.2 |  |  |  | OpenROAD flow on sky130hd | met |
-| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 | ns | 0.2651 |  |  |  | OpenROAD flow on sky130hd | met |
+| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 | ns | 285.2 |  |  |  | OpenROAD flow on sky130hd | met |
+| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 | ns | 0.2692 |  |  |  | OpenROAD flow on sky130hd | met |
 | Routing violations | ≤ 0 | violations | 0 |  |  |  | OpenROAD flow on sky130hd | met |
-| 128-cycle test-mode count against L·K from the drawn array's capacitors | ≤ 2 | counts | 0.2458 | 0.222 | 0.2578 | 0.2703 | transistors against the model | met on the schematic |
+| 128-cycle test-mode count against L·K from the drawn array's capacitors | ≤ 2 | counts | 0.2458 | 0.222 | 0.2578 | 0.2703 | schematic, drawn integrator extracted | met on the schematic |
 | OTA DC gain, fast transistors at 125 C and 1.62 V, the crossing where it first fell short | ≥ 66 | dB |  |  |  | 67.28 | schematic, drawn integrator extracted | met on the schematic |
 | Integrator leak per idle cycle, from the summing-node error of a preloaded residue | ≤ 420 | ppm | 123.4 | 138.7 | 152.5 | 134.4 | schematic, drawn integrator extracted | met on the schematic |
 | K of every mismatch sample within 20% of nominal, the range over which the INL row holds | -20 to 20 | % | 2.518 to 3.077 (30 samples) |  |  |  | schematic, drawn integrator extracted | met |
 | Comparator input offset under mismatch, mean and three sigma | -45 to 45 | mV | -36.88 to 37.28 (mean ± 3σ of 30) |  |  |  | schematic | met on the schematic |
-| Non-overlap gap between the bottom-plate phases and the next phase | ≥ 3 | ns | 6.05 | 9.958 | 7.959 | 4.528 | schematic | met on the schematic |
-| Input-bank switch states against the latched enable: ins only while enabled, never with inx | ≤ 0 | states | 0 | 0 | 0 | 0 | schematic | met on the schematic |
+| Non-overlap gap between the bottom-plate phases and the next phase | ≥ 3 | ns | 6.697 | 8.324 | 11.24 | 4.002 | schematic | met on the schematic |
+| Input-bank switch states against the enable at phasegen's input: ins only while enabled, never with inx | ≤ 0 | states | 0 | 0 | 0 | 0 | schematic | met on the schematic |
 | Wrong comparator decisions for a 1 mV input | ≤ 0 | errors | 0 | 0 | 0 | 0 | schematic | met on the schematic |
 
 Drawn integrator (signoff/integrator.toml):
@@ -275,7 +275,7 @@ would carry over from one conversion to the next.
 ## Curves
 
 The curves are drawn by tools/plots.py (`make plots`) from the clean-clone CI run at
-ca21143 named under Results.
+a59d118 named under Results.
 
 ![INL of the model against input](inl_model.png)
 
@@ -287,7 +287,7 @@ extracted value and the offset moved by ±10 mV.
 ![Integrator outputs during two short conversions](integrator_outputs.png)
 
 The integrator's differential output and common mode on transistors at tt during the
-agreement bench's short conversions of -0.6 V and +0.6 V.
+conv_short bench's short conversions of +0.6 V and -0.6 V.
 
 ![OTA loop gain in both phases](ota_loop_gain.png)
 

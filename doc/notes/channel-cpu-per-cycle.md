@@ -199,3 +199,88 @@ What would reach the budget is a phase generator of custom cells with fewer tran
 place of the kit's standard cells, or rows stated at fewer corners. Neither is done here,
 so the budget stays on the pending list as unmet, with 254.3 CPU-minutes on two cores as
 its best figure.
+
+## Second revision: phasegen without latches and one short-conversion bench
+
+The second revision drew phasegen by hand (103 transistors, no kit cells or latches),
+moved the sequencer to p1, put levelbuf drivers in place of the kit buffers and merged
+conv_short and agree into one bench of 386 cycles a corner in place of 254 and 302. The
+target is the whole `.ci/run` at most 60% of main at d69252b's CPU on the same machine, and
+at most 30 minutes on eight cores.
+
+### Attempt 1: the revision as a whole
+
+The whole `.ci/run` of both revisions ran on one machine on 2026-12-21, each on a clean
+clone with an empty HOME under GNU time with -v, the two pinned runs at the same time on
+cores 0,1 (d69252b) and 2,3 (a59d118). The README's CPU time section holds the tables. On
+eight cores a59d118 took 8.3 minutes of wall time, inside the 30.
+
+| Run | d69252b CPU (min) | a59d118 CPU (min) | Ratio |
+|---|---|---|---|
+| pinned to two cores | 80.2 | 57.7 | 0.72 |
+| all eight cores, one after the other | 77.5 | 55.7 | 0.72 |
+
+conv_short and agree together went from 2413 to 1386 s of analysis (0.57), but the
+cost of a cycle fell by 14 to 34% only (0.82 s against 1.02 s at tt on conv_short), and the
+rest of the run hardly moved. Of the 3463 CPU-seconds of the pinned run of a59d118, the
+channel decks (conv_short's four, supply_step, conv_full and offset's 30) took 2350 s;
+everything else, 1113 s. Within 60% of d69252b's 4810 s, the channel decks would have to
+cost 25% less a cycle than they do.
+
+A first pinned pair started the same day was thrown away: a `pkill -f` pattern meant for
+a work-tree job also matched two of the CI clone's ngspice runs and stopped them, so that
+clone's figures were short. Both clones were cleaned and run again together.
+
+### Where a cycle goes
+
+The deck that `signoff sim` composed for conv_short at tt (schematic cells, extracted
+integrator) was run whole in the work tree at a59d118, on a core of its own while other runs used four
+other cores: 309.9 s of
+analysis for 386 cycles, 108868 accepted and 37894 rejected points. Every cycle costs
+about the same, 282 accepted points, whatever the input or the step. Counted by the time
+after clk's edges (cycles 100 to 380):
+
+| Window after the edge | Event | Accepted points a cycle |
+|---|---|---|
+| clk rise, 0 to 7 ns | p2 and p2d fall, the DAC switches turn off | 51 |
+| clk rise, 7 to 14 ns | p1 rises at the end of the gap, the comparator fires, the sequencer's levels move | 37 |
+| clk rise, 14 to 22 ns | p1d rises after the slow lag and ins turns on | 34 |
+| clk fall, 0 to 7 ns | p1 and p1d fall, the comparator resets | 58 |
+| clk fall, 7 to 15 ns | p2 rises at the end of the gap, the DAC switches turn on | 44 |
+| between the edges | the 20 ns step cap | 59 |
+
+### Attempts 2 to 4: the next levers
+
+Private copies of the same deck stopped at 20.2 µs, one thread each, on 2026-12-21, with
+only the cell named changed. The counts do not depend on the load. The analysis times
+come from runs on other cores while the first pinned pair ran, so they are rough. The last
+column is outn - outp at the end.
+
+| Try | Iterations | Accepted | Rejected | Analysis (s) | Integrator (mV) |
+|---|---|---|---|---|---|
+| a59d118 as it is | 34454 | 5577 | 1942 | 16.70 | 0.522 |
+| 2: level buffers replaced by ideal controlled sources (a bound, not a circuit) | 35422 (+2.8%) | 5572 | 1941 | 18.29 | 0.524 |
+| 3: comparator clocked from p1, without its cclk driver | 33835 (-1.8%) | 5614 | 1864 | 16.19 | 0.557 |
+| 4: ins lag from two 0.42/4 NMOS in series in place of two 0.42/8 | 32728 (-5.0%) | 5449 | 1798 | 14.29 | 0.574 |
+| 4: ins lag at minimum length (a bound, not a circuit) | 29794 (-13.5%) | 5037 | 1682 | 13.95 | 0.615 |
+
+- 2: the level buffers cost nothing that a leaner buffer could save. The ideal sources
+  follow the bridges' 200 ps edges and take more iterations.
+- 3: saves under 2% and puts the comparator's clock load on p1, which drives the
+  bottom-plate switches. Not kept.
+- 4: the phasegen bench at ff_cold on a patched copy with the two 0.42/4 NMOS gave an
+  inen lead of -0.67 ns and 31 wrong input-bank states (against 1.49 ns and 0), so the
+  shorter lag lets ins turn on before the sequencer's levels have settled, the failure of
+  design-review row R15. Not kept. The lag is worth at most 13.5% of the iterations, and
+  only a sequencer whose levels settle before p1 rises could drop it.
+
+### Why the target stays out of reach in this revision
+
+Even the bound of attempt 4 with attempt 3 would take about 15% of the iterations a cycle,
+against the 25% of the channel decks' CPU that 60% needs. The cost of a cycle follows the events a cycle,
+each of which the step control resolves with 30 to 60 points, and the transistors that
+every iteration loads. The events are those of a two-phase non-overlapping clock with
+bottom-plate lags and the sampling gate's lag. Fewer would take a sequencer that moves its
+levels before p1 rises, so that ins can turn on with p1d's bottom-plate lag alone, which is
+outside this revision's plan, where the sequencer runs on p1. channel_cpu stays in
+signoff/pending with the best ratio, 0.72 on two cores.
