@@ -75,7 +75,8 @@ that the part is not built yet. Its figures come from the schematic, in the CI r
        first channel deck measures the CPU time per clock cycle.
      - Each channel deck prints cpu_s_per_cycle (3.4 to 4.7 s at tt on conv_short,
        depending on the load), and a whole signoff run took 28 to 35 minutes on eight
-       cores, over the 30-minute aim. The README records both.
+       cores, over the 30-minute aim. doc/notes/channel-cpu-per-cycle.md records the
+       cost a cycle of that time.
    * - R7
      - The offset row was read as running at every corner.
      - none
@@ -266,8 +267,8 @@ cores, unless a row names another run.
        levelbuf drivers instead of kit buffers, so no channel deck includes the
        standard-cell library, and conv_short and agree merged into one bench of 386
        cycles a corner instead of 556.
-     - the whole ``.ci/run`` of a59d118 beside main at d69252b on one machine (README, CPU
-       time): 57.7 against 80.2 CPU-minutes pinned to two cores (29.7 minutes of wall
+     - the whole ``.ci/run`` of a59d118 beside main at d69252b on one machine
+       (doc/cpu_time.md): 57.7 against 80.2 CPU-minutes pinned to two cores (29.7 minutes of wall
        time, inside CI's 120) and 55.7 against 77.5 on eight cores (8.3 minutes). The
        ratio of 0.72 misses the target of 0.60 and stands in signoff/pending as
        channel_cpu (doc/notes/channel-cpu-per-cycle.md).

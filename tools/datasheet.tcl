@@ -135,6 +135,20 @@ proc status_of {tablepath} {
   return $status
 }
 
+# A residue-corrected row follows the code row whose name it extends
+proc beside_code_rows {rows} {
+  set names [lmap row $rows {dict get $row name}]
+  set ordered {}
+  foreach row $rows {
+    set rowname [dict get $row name]
+    if {[regsub {_residue$} $rowname {} code] && $code in $names} continue
+    lappend ordered $row
+    set index [lsearch -exact $names ${rowname}_residue]
+    if {$index >= 0} {lappend ordered [lindex $rows $index]}
+  }
+  return $ordered
+}
+
 proc table {config name label} {
   global build corners
   set values [read_values $build/$name/spec/values.csv]
@@ -142,7 +156,7 @@ proc table {config name label} {
   set lines {}
   lappend lines "| Row | Limit | Unit | [join $corners { | }] | Origin | Status |"
   lappend lines "|[string repeat ---| [expr {[llength $corners] + 5}]]"
-  foreach row [spec_rows $config] {
+  foreach row [beside_code_rows [spec_rows $config]] {
     set rowname [dict get $row name]
     set about [dict get $row about]
     set shown $about

@@ -212,7 +212,7 @@ at most 30 minutes on eight cores.
 
 The whole `.ci/run` of both revisions ran on one machine on 2026-12-21, each on a clean
 clone with an empty HOME under GNU time with -v, the two pinned runs at the same time on
-cores 0,1 (d69252b) and 2,3 (a59d118). The README's CPU time section holds the tables. On
+cores 0,1 (d69252b) and 2,3 (a59d118). doc/cpu_time.md holds the tables. On
 eight cores a59d118 took 8.3 minutes of wall time, inside the 30.
 
 | Run | d69252b CPU (min) | a59d118 CPU (min) | Ratio |
