@@ -1,7 +1,7 @@
-* leak: integrator decay per idle cycle after a preloaded residue of each sign
+* leak: integrator decay per idle cycle after preloaded residues of each sign up to the conversion's swing
 .include benches/switches.spice
 .option reltol=1e-5
-.param preload=0.45
+.param preload=0.5
 
 * SUPPLY AND REFERENCES
 vsupply vdd_source 0 {vdd}
@@ -45,25 +45,32 @@ vinen inen 0 pwl(0 0 5.002u 0 5.003u 1 6.002u 1 6.003u 0)
 .option klu
 .control
 save v(outp) v(outn) v(sump) v(sumn)
-let preloads = vector(2)
-let preloads[0] = 0.45
-let preloads[1] = -0.45
+* One input cycle of 0.5, 1.0 and 1.5 V leaves about a third of it at the output, up to the
+* 0.5 V that a conversion at the full input reaches.
+let preloads = vector(6)
+let preloads[0] = 0.5
+let preloads[1] = -0.5
+let preloads[2] = 1.0
+let preloads[3] = -1.0
+let preloads[4] = 1.5
+let preloads[5] = -1.5
 
 * SUMMING-NODE ERROR
 * Every p2 the switched capacitors (Cin, Cr1 and DAC2, 4.75 units against Ci's 6) take
 * C v(sum) from Ci. The decay of the residue itself over a few cycles lies below the
 * transient's charge accuracy, so the leak comes from the summing-node error against the
 * residue at the end of each idle p2, fitted over both signs so that the offset drops out.
-let residues = vector(20)
-let errors = vector(20)
+let residues = vector(60)
+let errors = vector(60)
 let count = 0
 let run = 0
-while run < 2
-  let preload_now = preloads[run]
-  if run > 0
-    alterparam preload = $&preload_now
-    reset
-  end
+while run < 6
+  * A reset after the sampling file's own circuit has come and gone finds no deck from the
+  * third run on, so the input sources are altered in place.
+  let vinp_now = 0.8 + preloads[run] / 2
+  let vinn_now = 0.8 - preloads[run] / 2
+  alter vinp_source = $&vinp_now
+  alter vinn_source = $&vinn_now
   tran 10n 16u
   source $ROOT/benches/leak_samples.ctl
   let run = run + 1

@@ -93,7 +93,8 @@ proc figure {figures name key} {
 # MODEL PARAMETERS
 # From the block runs of this corner: K and the input-to-DAC1 charge ratio from the drawn
 # array, gain in the p2 network, slew rate, time constant and reference from one transfer,
-# the leak a cycle, and the systematic offsets of the OTA and the comparator.
+# the leak a cycle and its growth with the residue, and the systematic offsets of the OTA
+# and the comparator.
 proc block_parameters {} {
   set ratio [deck_figures ratio]
   set ota [deck_figures ota_ac]
@@ -109,7 +110,8 @@ proc block_parameters {} {
     slew_v_us [figure $transfer transfer slew_v_us] \
     tau_ns    [figure $transfer transfer tau_ns] \
     vr1       [figure $transfer transfer vr1_v] \
-    leak      [expr {1e-6 * [figure $leak leak leak_ppm]}] \
+    leak      [expr {1e-6 * [figure $leak leak leak_small_ppm]}] \
+    leak_square [expr {1e-6 * [figure $leak leak leak_square_ppm]}] \
     offset_mv [figure $offset offset offset_mv] \
     offset_cmp_mv [figure $comparator comparator_offset comparator_offset_mv]]
   dict for {key value} $parameters {
@@ -125,7 +127,7 @@ proc drift_uv {offset_mv} {
 
 proc plusargs {parameters} {
   set args {}
-  foreach key {k cin_cr1 gain_db slew_v_us tau_ns vr1 leak offset_cmp_mv} {
+  foreach key {k cin_cr1 gain_db slew_v_us tau_ns vr1 leak leak_square offset_cmp_mv} {
     lappend args "+$key=[dict get $parameters $key]"
   }
   return $args

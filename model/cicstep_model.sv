@@ -26,7 +26,8 @@ module cicstep_model (
   real ci_cr1      = 3.0;     // integrating capacitance over DAC1 capacitance
   real gain_db     = 72.0;    // OTA DC gain
   real beta        = 0.42;    // feedback factor in p2
-  real leak        = 1.5e-4;  // integrator decay a cycle
+  real leak        = 1.5e-4;  // integrator decay a cycle near zero residue
+  real leak_square = 0.0;     // growth of the decay with the residue squared, 1/V^2
   real tau_ns      = 30.0;    // closed-loop time constant in p2
   real slew_v_us   = 100.0;   // differential output slew rate, V/us
   real settle_ns   = 480.0;   // p2 time left for settling
@@ -44,6 +45,7 @@ module cicstep_model (
     void'($value$plusargs("gain_db=%f", gain_db));
     void'($value$plusargs("beta=%f", beta));
     void'($value$plusargs("leak=%f", leak));
+    void'($value$plusargs("leak_square=%f", leak_square));
     void'($value$plusargs("tau_ns=%f", tau_ns));
     void'($value$plusargs("slew_v_us=%f", slew_v_us));
     void'($value$plusargs("settle_ns=%f", settle_ns));
@@ -131,7 +133,7 @@ module cicstep_model (
     if (rst)
       vout = 0.0;
     else begin
-      vout = vout * (1.0 - leak)
+      vout = vout * (1.0 - leak - leak_square * vout * vout)
            + settled(cycle_charge(sampled, d) / ci_cr1 * (1.0 - gain_loss));
       if (vout > swing) vout = swing;
       if (vout < -swing) vout = -swing;

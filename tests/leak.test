@@ -5,8 +5,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests deck.tcl]
 
 # Runs benches/leak.ctl on the samples of a case, with count short by the given number,
-# and returns its three figures, or missing.
-proc leak {case {short 0}} {
+# and returns the figures named, or missing.
+proc leak {case {short 0} {names {leak_ppm summing_offset_uv loop_gain_db}}} {
     set samples {}
     foreach line [split [case_text leak $case.txt] \n] {
         if {$line ne "" && [string index $line 0] ne "#"} { lappend samples $line }
@@ -22,7 +22,7 @@ proc leak {case {short 0}} {
     lappend deck "let count = [expr {[llength $samples] - $short}]" \
         "source [file join $::root benches leak.ctl]" .endc .end
     set output [run_deck leak $case $deck]
-    return [printed_figures $output {leak_ppm summing_offset_uv loop_gain_db} %.3f]
+    return [printed_figures $output $names %.3f]
 }
 
 # Every error is -1.5e-4 times its residue plus 2 uV, so the leak is
@@ -41,6 +41,16 @@ test one-level {a single residue level gives no slope and no figure} -body {
 
 test sample-lost {a count short of the samples gives no figure} -body {
     leak samples 1
+} -result {missing missing missing}
+
+# Every error is -1.5e-4 y - 4e-4 y^3 + 2 uV. At the largest residue, 0.45 V, the leak is
+# 4.75/6 (1.5e-4 + 4e-4 0.45^2) = 182.875 ppm, and 311.125 ppm incremental.
+test cubic {a cubic term gives the leak at the largest residue} -body {
+    leak cubic 0 {leak_ppm leak_small_ppm leak_square_ppm leak_incremental_ppm residue_largest_mv}
+} -result {182.875 118.750 316.667 311.125 450.000}
+
+test one-size {residues of both signs but one size give no fit} -body {
+    leak one_size
 } -result {missing missing missing}
 
 # SAMPLING

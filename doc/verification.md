@@ -39,9 +39,14 @@ and take the model's parameters from them and from nothing else.
 | K, Cin/Cr1 | ratio, on the drawn array's extraction |
 | A | ota_ac, DC gain in the p2 network |
 | slew rate, time constant, Vr1 at the pins | transfer, one full-scale input charge in a real p2 |
-| leak a cycle | leak |
+| leak a cycle near zero residue, and its growth with the residue squared | leak, a + b·y² fitted over residues up to 0.5 V |
 | OTA offset drift a cycle | offset, without mismatch |
 | comparator offset | comparator_offset, without mismatch |
+
+The other parameters are design values, not block figures: Ci/Cr1 = 3 (6 units against 2),
+the p2 feedback factor 0.42, 480 ns of p2 for settling and a differential clip of 1.2 V.
+A conversion at ±0.7 V swings the output to about ±0.5 V, so the clip does not act in the
+benches. A clip taken from a DC sweep of the OTA at each corner is not built yet.
 
 conv_short then runs benches/conv_short.sp on transistors, short conversions of 0, +0.6 and
 -0.6 V followed by the short test mode (386 cycles), and the same sequence on the model in
