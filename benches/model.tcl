@@ -93,8 +93,8 @@ proc figure {figures name key} {
 # MODEL PARAMETERS
 # From the block runs of this corner: K and the input-to-DAC1 charge ratio from the drawn
 # array, gain in the p2 network, slew rate, time constant and reference from one transfer,
-# the leak a cycle and its growth with the residue, and the systematic offsets of the OTA
-# and the comparator.
+# the leak a cycle and its growth with the residue, the systematic offsets of the OTA and
+# the comparator, and the output clip from a DC sweep of the OTA.
 proc block_parameters {} {
   set ratio [deck_figures ratio]
   set ota [deck_figures ota_ac]
@@ -102,6 +102,7 @@ proc block_parameters {} {
   set leak [deck_figures leak]
   set offset [deck_figures offset]
   set comparator [deck_figures comparator_offset]
+  set clip [deck_figures ota_dc]
 
   set parameters [dict create \
     k         [figure $ratio ratio k] \
@@ -113,7 +114,8 @@ proc block_parameters {} {
     leak      [expr {1e-6 * [figure $leak leak leak_small_ppm]}] \
     leak_square [expr {1e-6 * [figure $leak leak leak_square_ppm]}] \
     offset_mv [figure $offset offset offset_mv] \
-    offset_cmp_mv [figure $comparator comparator_offset comparator_offset_mv]]
+    offset_cmp_mv [figure $comparator comparator_offset comparator_offset_mv] \
+    swing     [figure $clip ota_dc clip_v]]
   dict for {key value} $parameters {
     puts "parameter_$key = $value"
   }
@@ -127,7 +129,7 @@ proc drift_uv {offset_mv} {
 
 proc plusargs {parameters} {
   set args {}
-  foreach key {k cin_cr1 gain_db slew_v_us tau_ns vr1 leak leak_square offset_cmp_mv} {
+  foreach key {k cin_cr1 gain_db slew_v_us tau_ns vr1 leak leak_square offset_cmp_mv swing} {
     lappend args "+$key=[dict get $parameters $key]"
   }
   return $args

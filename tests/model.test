@@ -65,7 +65,7 @@ test drift {an offset of 2.73 mV is a drift of 2560 uV a cycle} -body {
 # Block figures as a corner run would print them, with K = 0.1227 and an offset of -0.05 mV.
 proc block_parameters {} {
     return [dict create k 0.1227 cin_cr1 1.0 gain_db 74.6 slew_v_us 15.8 tau_ns 15.3 \
-        vr1 0.8 leak 1.5e-4 leak_square 6e-4 offset_mv -0.05 offset_cmp_mv -0.3]
+        vr1 0.8 leak 1.5e-4 leak_square 6e-4 offset_mv -0.05 offset_cmp_mv -0.3 swing 0.76]
 }
 
 # The INL model run answers from a table of runs, found by its K and drift plusargs, so a
@@ -125,7 +125,7 @@ test inl-plusargs {the block figures reach every run} -body {
     set ::commands {}
     printed inl
     lrange [lindex $::commands 0] 1 end
-} -result {+k=0.09816000000000001 +cin_cr1=1.0 +gain_db=74.6 +slew_v_us=15.8 +tau_ns=15.3 +vr1=0.8 +leak=1.5e-4 +leak_square=6e-4 +offset_cmp_mv=-0.3 +drift_uv=9330.40293040293}
+} -result {+k=0.09816000000000001 +cin_cr1=1.0 +gain_db=74.6 +slew_v_us=15.8 +tau_ns=15.3 +vr1=0.8 +leak=1.5e-4 +leak_square=6e-4 +offset_cmp_mv=-0.3 +swing=0.76 +drift_uv=9330.40293040293}
 
 test inl-nan {a run with an INL of nan fails} -body {
     inl_figures inl_nan.txt
@@ -180,7 +180,7 @@ test conv-model-run {the model run takes the block figures} -body {
     short_figures conv_short_channel.log conv_short_model.txt
     lindex $::commands 0
 } -result [list vvp -n $root/build/model/agree.vvp +k=0.1227 +cin_cr1=1.0 +gain_db=74.6 +slew_v_us=15.8 \
-    +tau_ns=15.3 +vr1=0.8 +leak=1.5e-4 +leak_square=6e-4 +offset_cmp_mv=-0.3 +drift_uv=-46.88644688644688]
+    +tau_ns=15.3 +vr1=0.8 +leak=1.5e-4 +leak_square=6e-4 +offset_cmp_mv=-0.3 +swing=0.76 +drift_uv=-46.88644688644688]
 
 test conv-no-count {a test-mode run that was not done fails} -body {
     short_figures conv_short_channel_no_count.log conv_short_model.txt

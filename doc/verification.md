@@ -42,11 +42,11 @@ and take the model's parameters from them and from nothing else.
 | leak a cycle near zero residue, and its growth with the residue squared | leak, a + b·y² fitted over residues up to 0.5 V |
 | OTA offset drift a cycle | offset, without mismatch |
 | comparator offset | comparator_offset, without mismatch |
+| differential output clip | ota_dc, the output at which the OTA's DC gain has fallen to a tenth |
 
 The other parameters are design values, not block figures: Ci/Cr1 = 3 (6 units against 2),
-the p2 feedback factor 0.42, 480 ns of p2 for settling and a differential clip of 1.2 V.
-A conversion at ±0.7 V swings the output to about ±0.5 V, so the clip does not act in the
-benches. A clip taken from a DC sweep of the OTA at each corner is not built yet.
+the p2 feedback factor 0.42 and 480 ns of p2 for settling. A conversion at ±0.7 V swings
+the output to about ±0.5 V, inside the clip.
 
 conv_short then runs benches/conv_short.sp on transistors, short conversions of 0, +0.6 and
 -0.6 V followed by the short test mode (386 cycles), and the same sequence on the model in
