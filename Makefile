@@ -7,7 +7,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 # The conv_short bench at tt: short conversions of 0, +0.6 and -0.6 V and the short test
 # mode on transistors, a line as each run ends and a table at the end
 run: build
-	tclsh tools/conversions.tcl tt
+	@tclsh tools/conversions.tcl tt
 
 build: netlist layout rtl model tester logic
 
@@ -16,9 +16,8 @@ netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	@tools/step.sh $@ xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
-	@test -s $@
 
 # LAYOUT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -26,8 +25,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/integrator.gds
 
 build/layout/integrator.gds: layout/integrator.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) $<
-	@test -s $@
+	@tools/step.sh $@ magic -dnull -noconsole -rcfile $(MAGICRC) $<
 
 # The committed picture of the drawn core, made with KLayout's Python module
 picture: doc/integrator_layout.png
@@ -43,7 +41,7 @@ rtl: build/rtl/sequencer.vvp
 # ngspice's ivlng loader runs this file inside d_cosim
 build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -Wno-timescale -s sequencer_cosim -o $@ $(RTL)
+	@tools/step.sh $@ iverilog -g2012 -Wall -Wno-timescale -s sequencer_cosim -o $@ $(RTL)
 
 # TESTER
 # The tester procedure drives the model in vvp through a pipe.
@@ -53,21 +51,21 @@ tester: build/tester/harness.vvp
 
 build/tester/harness.vvp: tester/harness.sv $(MODEL)
 	@mkdir -p build/tester
-	iverilog -g2012 -Wall -Wno-timescale -s harness -o $@ $^
+	@tools/step.sh $@ iverilog -g2012 -Wall -Wno-timescale -s harness -o $@ $^
 
 # MODEL
 model: build/model/agree.vvp build/model/inl
 
 build/model/agree.vvp: $(MODEL) model/agree_tb.sv
 	@mkdir -p build/model
-	iverilog -g2012 -Wall -Wno-timescale -s agree_tb -o $@ $^
+	@tools/step.sh $@ iverilog -g2012 -Wall -Wno-timescale -s agree_tb -o $@ $^
 
 # The INL search takes some 60,000 conversions at each corner, about 2 s a sweep when
 # compiled by Verilator against 70 s in Icarus.
 build/model/inl: $(MODEL) model/inl_measure.sv model/inl_tb.sv
 	@mkdir -p build/model
-	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module inl_tb \
-	  --Mdir build/model/inl.obj -o ../inl $^ > build/model/inl.log
+	@tools/step.sh $@ verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module inl_tb \
+	  --Mdir build/model/inl.obj -o ../inl $^
 	@test -x $@
 
 # LOGIC CHECKS
@@ -76,11 +74,11 @@ logic: build/logic/reset.vvp build/logic/bench.vvp
 
 build/logic/reset.vvp: benches/reset_tb.sv rtl/sequencer.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $^
+	@tools/step.sh $@ iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $^
 
 build/logic/bench.vvp: benches/logic_tb.sv $(MODEL)
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -Wno-timescale -s logic_tb -o $@ $^
+	@tools/step.sh $@ iverilog -g2012 -Wall -Wno-timescale -s logic_tb -o $@ $^
 
 # The stock OpenROAD flow on the sequencer, about 10 CPU minutes on two cores; signoff runs it as the flow bench
 flow:

@@ -337,7 +337,7 @@ tclsh tester/tester.tcl -quick -record tests/cases/tester/quick.txt
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the drawn core, the sequencer and the model, then runs the conv_short bench at tt (short conversions of 0, +0.6 and -0.6 V and the short test mode on transistors, then the model), printing a line as each run ends and a table of input, Qupper, Qlower, result and error at the end with the rows' figures (about 6 CPU-minutes: its runs at tt took 344 s of ngspice analysis in the clean-clone CI run of 2026-12-21 at a59d118 pinned to two cores) |
+| `make` | builds the netlists, the drawn core, the sequencer and the model, printing one line a step, then runs the conv_short bench at tt (short conversions of 0, +0.6 and -0.6 V and the short test mode on transistors, then the model), printing a line as each run ends and a table of input, Qupper, Qlower, result and error at the end with the rows' figures (about 6 CPU-minutes: its runs at tt took 344 s of ngspice analysis in the clean-clone CI run of 2026-12-21 at a59d118 pinned to two cores) |
 | `make test` | builds everything and runs the whole check: every test of tests/ and `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make noise` | the noise estimate of the datasheet at the four corners |
@@ -345,6 +345,10 @@ tclsh tester/tester.tcl -quick -record tests/cases/tester/quick.txt
 | `make picture` | redraws doc/integrator_layout.png from the GDS |
 | `make logic`, `make model` | builds the reset test and the logic bench, or the model's agreement and INL benches |
 | `make flow` | runs the sequencer through the OpenROAD flow and prints its slack and violations |
+
+Each build step keeps its tool's whole output in a log under build/log, such as
+build/log/magic/integrator.log, and a step that fails prints the last 200 lines of its log
+and stops make.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), xschem,
 Magic, ngspice 45 with its XSPICE code models and the Icarus shim for d_cosim, Icarus
@@ -371,4 +375,4 @@ that failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | crossings/ | the configuration of the crossings run |
 | doc/ | the datasheet with its curves, design review table, crossings record and design notes |
 | tests/ | tests of the project's own measurement scripts with their cases, and the planted faults |
-| tools/ | the layout picture, the datasheet's curves and results tables, and `make run`'s progress and table |
+| tools/ | the build steps' logging, the layout picture, the datasheet's curves and results tables, and `make run`'s progress and table |
