@@ -303,6 +303,68 @@ cores, unless a row names another run.
        others, 0 wrong bank states) and at the crossings (1.47 ns at worst, doc/crossings.rst);
        conv_short exact at every corner
 
+Review of the figures
+---------------------
+
+A reading of the landed channel found rows whose figures did not show what the circuit
+does, as rows L1 to L3 of the plan's review, and a build and a README that buried the
+result. The rows below hold the repairs. Figures come from the clean-clone CI run named in
+each row (schematic cells, drawn integrator extracted), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The leak bench preloaded ±0.15 V at the output while a conversion swings to ±0.5 V,
+       and the model's leak was a constant taken where the OTA is most linear. The clip and
+       other model parameters were defaults.
+     - minor for the INL margin, serious for the model
+     - The leak bench preloads three residues of each sign up to 0.5 V and fits a + b·y².
+       The leak row takes it at the largest residue, and the model takes a and b. The clip
+       comes from a DC sweep of the OTA (ota_dc), and the remaining parameters are stated
+       as design values in doc/verification.md (doc/notes/leak-at-swing.md).
+     - LEAKCOVER
+   * - L2
+     - The code rows of conv_short, conv_full and supply_step read 0 for any error under
+       half a step, because their inputs lie on code centres.
+     - serious: rows that cannot show their margin
+     - Project rows conv_short_residue (5 mV, every corner), conv_full_residue (2 mV, tt)
+       and supply_step_residue (2 mV, stretch) on the residue-corrected figures, beside the
+       code rows in the README and the datasheet.
+     - RESIDUECOVER
+   * - L3
+     - Every bench ran at 0.8 V input common mode, against the datasheet's 0.7 to 0.9 V, and
+       the input and reference loading was missing.
+     - serious for a user
+     - CMFIX
+     - CMCOVER
+   * - build
+     - ``make`` on a clean clone printed 7,259 lines of tool output before its first
+       conversion line.
+     - minor
+     - Each build step runs through tools/step.sh, prints one line, keeps its tool's log
+       under build/log and shows the log's last 200 lines only when the step fails.
+     - BUILDCOVER
+   * - README
+     - The README repeated the logic bench, the tester and the CPU record at length.
+     - minor
+     - The README holds the design, its block diagram, the results with the
+       residue-corrected rows, the two commands, the tools and the map of the repository.
+       The model, the logic benches, the flow and the production test moved to
+       doc/verification.md, and the CPU record to doc/cpu_time.md.
+     - the README at this commit, 10 kB against 25 kB
+   * - range
+     - The agreement rows compare the model and the transistors at ±0.6 V only.
+     - serious for a model that claims the whole range
+     - RANGEFIX
+     - RANGECOVER
+
 Checked and found sound
 -----------------------
 
