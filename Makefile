@@ -2,7 +2,7 @@ CELLS   := ota ota_bias cmfb integrator comparator phasegen levelbuf
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: run build netlist layout picture rtl model tester logic flow test noise plots datasheet crossings clean
+.PHONY: run build netlist layout picture rtl model tester logic flow test noise plots datasheet crossings range clean
 
 # The conv_short bench at tt: short conversions of 0, +0.6 and -0.6 V and the short test
 # mode on transistors, a line as each run ends and a table at the end
@@ -124,6 +124,30 @@ crossings: build
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	  grep -E '^row|rror' build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# RANGE
+# The model against the transistors over the input range, outside CI: full conversions of
+# 17 inputs over ±0.7 V at tt, four side by side (one ngspice a core of RANGE_CPUS), then the
+# model at the same inputs with the block figures of tt; about 75 CPU-minutes and 25 minutes
+# of wall time. It writes doc/range_model.png and the rows of doc/range.rst's table in
+# build/range/. RANGE_INPUTS="0.2113" converts only the inputs given, for a trial.
+RANGE_CPUS ?= 4,5,6,7
+RANGE_RUN ?= the range run of this work tree
+RANGE_DIR = build/signoff/range.sim.range/spec/range/tt
+
+build/model/range.vvp: $(MODEL) model/range_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -s range_tb -o $@ $^
+
+range: build build/model/range.vvp
+	@mkdir -p build/range
+	@echo "== range at tt on cores $(RANGE_CPUS), log in build/range/range.log"
+	@RANGE_INPUTS="$(RANGE_INPUTS)" taskset -c $(RANGE_CPUS) \
+	  signoff sim range/range.toml range --corner tt > build/range/range.log 2>&1 \
+	  || { tail -20 build/range/range.log; exit 1; }
+	@grep -E '^(range:|quantum_mv|worst|misses)' $(RANGE_DIR)/command.log
+	python3 tools/range_plot.py $(RANGE_DIR)/range.csv --run "$(RANGE_RUN)" \
+	  --png doc/range_model.png --table build/range/table.rst
 
 clean:
 	rm -rf build

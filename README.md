@@ -340,6 +340,7 @@ tclsh tester/tester.tcl -quick -record tests/cases/tester/quick.txt
 | `make` | builds the netlists, the drawn core, the sequencer and the model, then runs the conv_short bench at tt (short conversions of 0, +0.6 and -0.6 V and the short test mode on transistors, then the model), printing a line as each run ends and a table of input, Qupper, Qlower, result and error at the end with the rows' figures (about 6 CPU-minutes: its runs at tt took 344 s of ngspice analysis in the clean-clone CI run of 2026-12-21 at a59d118 pinned to two cores) |
 | `make test` | builds everything and runs the whole check: every test of tests/ and `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
+| `make range` | the model against the transistors over the input range, outside CI: full conversions of 17 inputs over ±0.7 V at tt, four side by side on cores 4 to 7 (RANGE_CPUS), and the model at the same inputs (doc/range.rst, doc/range_model.png; about 25 minutes) |
 | `make noise` | the noise estimate of the datasheet at the four corners |
 | `make plots`, `make datasheet` | after a whole `signoff run` of the channel, the datasheet's curves and its results tables |
 | `make picture` | redraws doc/integrator_layout.png from the GDS |
@@ -365,10 +366,11 @@ that failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | tester/ | the tester procedure, its pin access and the model harness |
 | benches/ | ngspice decks, one for each bench of the configurations, the measurement control files that they source (\*.ctl), the model benches' script and the logic benches with their runner |
-| model/ | the real-number model, its agreement and INL testbenches and the INL judge |
+| model/ | the real-number model, its agreement, range and INL testbenches and the INL judge |
 | flow/ | the sequencer's OpenROAD flow configuration, constraints, run script and timing script |
 | signoff/ | the channel and integrator configurations, the locked limits copies and the pending list |
 | crossings/ | the configuration of the crossings run |
-| doc/ | the datasheet with its curves, design review table, crossings record and design notes |
+| range/ | the configuration of the range run |
+| doc/ | the datasheet with its curves, design review table, crossings and range records and design notes |
 | tests/ | tests of the project's own measurement scripts with their cases, and the planted faults |
-| tools/ | the layout picture, the datasheet's curves and results tables, and `make run`'s progress and table |
+| tools/ | the layout picture, the datasheet's curves and results tables, the range run's plot and table, and `make run`'s progress and table |
