@@ -128,8 +128,8 @@ crossings: build
 # RANGE
 # The model against the transistors over the input range, outside CI: full conversions of
 # 17 inputs over ±0.7 V at tt, four side by side (one ngspice a core of RANGE_CPUS), then the
-# model at the same inputs with the block figures of tt; about 75 CPU-minutes and 25 minutes
-# of wall time. It writes doc/range_model.png and the rows of doc/range.rst's table in
+# model at the same inputs with the block figures of tt; 73 CPU-minutes and 22 minutes of
+# wall time on 2026-12-22. It writes doc/range_model.png and the rows of doc/range.rst's table in
 # build/range/. RANGE_INPUTS="0.2113" converts only the inputs given, for a trial.
 RANGE_CPUS ?= 4,5,6,7
 RANGE_RUN ?= the range run of this work tree

@@ -16,6 +16,10 @@ CSV = "build/signoff/range.sim.range/spec/range/tt/range.csv"
 QUANTUM_MV = 0.78125  # 2 K Vr1 / N at the nominal K, where the code centres fall
 
 
+def missed(row):
+    return abs(row["lsb"]) > 1.0 or abs(row["residue_lsb"]) > 1.0
+
+
 def rows(path):
     if not path.exists():
         sys.exit(f"range_plot: no {path}; run make range first")
@@ -35,6 +39,10 @@ def plot(found, run, path):
     axis.plot(vin, [row["lsb"] for row in found], "o", markersize=5, label="codes")
     axis.plot(vin, [row["residue_lsb"] for row in found], "s", markersize=4, fillstyle="none",
               label="residue-corrected")
+    misses = [row for row in found if missed(row)]
+    if misses:
+        axis.plot([row["vin_v"] for row in misses], [row["lsb"] for row in misses], "o", markersize=9,
+                  fillstyle="none", color="red", label="beyond one quantum")
     axis.set_xlim(-0.75, 0.75)
     axis.set_ylim(-1.5, 1.5)
     axis.set_xlabel("differential input (V)")
@@ -59,7 +67,7 @@ def table(found, path):
                  f"{row['model_upper']:.0f}", f"{row['model_lower']:.0f}",
                  f"{row['model_result_mv']:.3f}", f"{row['model_residue_mv']:.3f}",
                  f"{row['lsb']:+.3f}", f"{row['residue_lsb']:+.3f}",
-                 "miss" if abs(row["lsb"]) > 1.0 or abs(row["residue_lsb"]) > 1.0 else "met"]
+                 "miss" if missed(row) else "met"]
         lines.append("   " + ", ".join(cells))
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -75,6 +83,6 @@ if __name__ == "__main__":
     Path(options.table).parent.mkdir(parents=True, exist_ok=True)
     plot(found, options.run, options.png)
     table(found, options.table)
-    misses = [row["vin_v"] for row in found if abs(row["lsb"]) > 1.0 or abs(row["residue_lsb"]) > 1.0]
+    misses = [row["vin_v"] for row in found if missed(row)]
     print(f"range_plot: {len(found)} inputs, {len(misses)} beyond one quantum; "
           f"{options.png} and {options.table}")

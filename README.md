@@ -94,6 +94,11 @@ The crossings of the specification's ranges are recorded in doc/crossings.rst, a
 row holds there after the benches' common-mode start was corrected
 (doc/notes/common-mode-at-operating-point.md).
 
+The model against the transistors over the whole input range, full conversions of 17
+inputs over ±0.7 V at tt off the code centres, is recorded in doc/range.rst (`make range`,
+outside CI). In its run of 2026-12-22 one input, −0.6871 V, differs by 1.125 quanta in the
+codes, a listed miss; the others lie within one quantum, six of them at exactly one.
+
 ## Model
 
 model/cicstep_model.sv is the channel in real numbers around the same rtl/sequencer.sv that
@@ -340,7 +345,7 @@ tclsh tester/tester.tcl -quick -record tests/cases/tester/quick.txt
 | `make` | builds the netlists, the drawn core, the sequencer and the model, then runs the conv_short bench at tt (short conversions of 0, +0.6 and -0.6 V and the short test mode on transistors, then the model), printing a line as each run ends and a table of input, Qupper, Qlower, result and error at the end with the rows' figures (about 6 CPU-minutes: its runs at tt took 344 s of ngspice analysis in the clean-clone CI run of 2026-12-21 at a59d118 pinned to two cores) |
 | `make test` | builds everything and runs the whole check: every test of tests/ and `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
-| `make range` | the model against the transistors over the input range, outside CI: full conversions of 17 inputs over ±0.7 V at tt, four side by side on cores 4 to 7 (RANGE_CPUS), and the model at the same inputs (doc/range.rst, doc/range_model.png; about 25 minutes) |
+| `make range` | the model against the transistors over the input range, outside CI: full conversions of 17 inputs over ±0.7 V at tt, four side by side on cores 4 to 7 (RANGE_CPUS), and the model at the same inputs (doc/range.rst, doc/range_model.png; 22 minutes and 73 CPU-minutes) |
 | `make noise` | the noise estimate of the datasheet at the four corners |
 | `make plots`, `make datasheet` | after a whole `signoff run` of the channel, the datasheet's curves and its results tables |
 | `make picture` | redraws doc/integrator_layout.png from the GDS |

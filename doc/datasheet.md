@@ -284,6 +284,17 @@ bench took at that corner, K at its extracted value and the systematic offset al
 inl row's figure is the worst of six such runs, with K at 0.8, 1.0 and 1.2 times the
 extracted value and the offset moved by ±10 mV.
 
+![Transistors minus model over the input range](range_model.png)
+
+Transistors minus model in lower-step quanta 2·K·Vr1/N, codes and residue-corrected
+results, for full conversions (N = 256, M = 16) of 17 inputs over ±0.7 V at tt, placed off
+the code centres. The run is `make range` of 2026-12-22 at commit cc2f25c, outside CI: the
+schematic cells with the drawn integrator's extraction against the model with the block
+parameters that the same run took at tt (doc/range.rst holds its table). One input,
+−0.6871 V, is beyond one quantum in the codes (−1.125 quanta) and stands there as a listed
+miss. The residue-corrected results differ by −0.94 to −0.01 quanta, the transistors below
+the model at every input.
+
 ![Integrator outputs during two short conversions](integrator_outputs.png)
 
 The integrator's differential output and common mode on transistors at tt during the
