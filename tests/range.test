@@ -138,8 +138,9 @@ test side-by-side-failure {a run that fails is returned and the others still run
 # the model's lower is 2 above the channel's, -1 quantum, and its residue-corrected result
 # (144.25 · 0.8 - 0.036) / 256 V = 450.640625 mV. At -0.344 V the channel's lower is 4 above,
 # 2 quanta, a miss.
+# leak_square and swing are there for a model.tcl whose plusargs pass them.
 set parameters [dict create k 0.12308 cin_cr1 1.0 gain_db 76.2 slew_v_us 18.3 tau_ns 12.3 \
-    vr1 0.7995 leak 1.2e-4 offset_mv 0.45 offset_cmp_mv -0.3]
+    vr1 0.7995 leak 1.2e-4 leak_square 0.0 offset_mv 0.45 offset_cmp_mv -0.3 swing 1.2]
 set commands {}
 
 proc model_figures {command} {
@@ -184,12 +185,15 @@ test table-miss {a difference beyond a quantum is counted and stays in the table
         [figure $figures range misses] [format %.4f [figure $figures range worst_lsb]] $rows
 } -result {2.0000 3.6074 1 2.0000 3}
 
+# The block figures go as benches/model.tcl passes them to its own model runs.
 test table-plusargs {the model runs with the block figures and the input} -body {
     set ::commands {}
     table {0.45} {met.log}
-    lindex $::commands 0
-} -result [list vvp -n $root/build/model/range.vvp +k=0.12308 +cin_cr1=1.0 +gain_db=76.2 +slew_v_us=18.3 +tau_ns=12.3 +vr1=0.7995 \
-    +leak=1.2e-4 +offset_cmp_mv=-0.3 +drift_uv=421.97802197802196 +vin=0.45]
+    set command [lindex $::commands 0]
+    list [lrange $command 0 2] [lrange $command 3 end-2] [lrange $command end-1 end] \
+        [lsearch -inline [plusargs $::parameters] +k=*]
+} -result [list [list vvp -n $root/build/model/range.vvp] [plusargs $parameters] \
+    {+drift_uv=421.97802197802196 +vin=0.45} +k=0.12308]
 
 test table-not-done {a run that printed no result fails} -body {
     table {0.45 -0.344} {met.log not_done.log}
