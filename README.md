@@ -85,6 +85,8 @@ analog error under half a step. The residue-corrected rows, ((Qupper + K·Qlower
 are planted as patches on a copy and three are caught. The input pair at minimum length
 stays inside the INL row, which is a listed miss (doc/notes/input-pair-length-fault.md).
 The crossings of the specification's ranges are recorded in doc/crossings.rst.
+The model against the transistors over the whole input range is recorded in
+doc/range.rst (`make range`, outside CI).
 
 ## CPU time
 
@@ -135,10 +137,11 @@ that failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | tester/ | the tester procedure, its pin access and the model harness |
 | benches/ | ngspice decks, one for each bench of the configurations, the measurement control files that they source (\*.ctl), the model benches' script and the logic benches with their runner |
-| model/ | the real-number model, its agreement and INL testbenches and the INL judge |
+| model/ | the real-number model, its agreement, range and INL testbenches and the INL judge |
 | flow/ | the sequencer's OpenROAD flow configuration, constraints, run script and timing script |
 | signoff/ | the channel and integrator configurations, the locked limits copies and the pending list |
 | crossings/ | the configuration of the crossings run |
-| doc/ | the datasheet with its curves, the verification and CPU-time records, design review table, crossings record and design notes |
+| range/ | the configuration of the range run |
+| doc/ | the datasheet with its curves, the verification and CPU-time records, design review table, crossings and range records and design notes |
 | tests/ | tests of the project's own measurement scripts with their cases, and the planted faults |
-| tools/ | the build steps' logging, the layout picture, the datasheet's curves and results tables, and `make run`'s progress and table |
+| tools/ | the build steps' logging, the layout picture, the datasheet's curves and results tables, the range run's plot and table, and `make run`'s progress and table |
