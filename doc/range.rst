@@ -7,14 +7,15 @@ transient) on transistors at tt, and the real-number model at the same inputs wi
 parameters of tt, and compares the two in lower-step quanta 2·K·Vr1/N, as the agree_conv row
 of the short conversions does. It runs outside CI and is not part of ``make test``.
 
-The run below is ``make range`` of 2026-12-22 at commit cc2f25c (branch ``range``), on the
-schematic cells with the drawn integrator's extraction (capacitance only) at tt (1.8 V,
-27 C), against the model model/cicstep_model.sv around rtl/sequencer.sv in Icarus
-(model/range_tb.sv). The 17 ngspice runs went four side by side, one a core, on cores 4 to
-7 (``taskset -c 4,5,6,7``, one thread each). The whole target took 22.0 minutes of wall time
-and 72.6 CPU-minutes (GNU time, user plus system); the transient analyses took 4273 s, 0.84
-to 1.01 s a cycle (0.90 on average). doc/range_model.png is drawn from this run's range.csv
-by tools/range_plot.py as committed with this record, which marks the miss.
+The run below is ``make range`` of 2026-12-22 at commit ddc1438, on the schematic cells
+with the drawn integrator's extraction (capacitance only) at tt (1.8 V, 27 C), against the
+model model/cicstep_model.sv around rtl/sequencer.sv in Icarus (model/range_tb.sv). The
+17 ngspice runs went four side by side, one a core, on cores 4 to 7 (``taskset -c 4,5,6,7``,
+one thread each), and the target took about 21 minutes of wall time. The transient analyses
+took 4057 s, 0.86 s a cycle on average. doc/range_model.png is drawn from this run's
+range.csv by tools/range_plot.py, which marks the miss. A first run at commit cc2f25c,
+before the model took the leak's square term and the clip from ota_dc, gave the same codes
+and residue-corrected differences within 0.003 quanta.
 
 How the decks are built
 -----------------------
@@ -30,8 +31,8 @@ trial of the composed deck at +0.45 V on the same commit gave the same upper (14
 (−8) and residue-corrected result (450.262 mV) as ``signoff sim signoff/cicstep.toml
 conv_full --corner tt``, whose deck signoff composes itself.
 
-After the transistor runs the script runs the six block decks of benches/model.tcl at tt
-(ratio, ota_ac, transfer, leak, offset, comparator_offset) and takes the model's parameters
+After the transistor runs the script runs the seven block decks of benches/model.tcl at tt
+(ratio, ota_ac, transfer, leak, offset, comparator_offset, ota_dc) and takes the model's parameters
 from them and from nothing else:
 
 .. list-table::
@@ -47,8 +48,10 @@ from them and from nothing else:
      - 76.17 dB
    * - Slew rate, time constant, Vr1 at the pins (transfer)
      - 18.32 V/µs, 12.32 ns, 0.79953 V
-   * - Leak a cycle
-     - 124 ppm
+   * - Leak a cycle, a + b·y² (leak deck, residues up to 0.5 V)
+     - 122 ppm + 41 ppm/V²·y²
+   * - Differential output clip (ota_dc)
+     - 0.755 V
    * - Systematic input offset (as the drift a cycle)
      - 0.453 mV
    * - Systematic comparator offset
@@ -95,23 +98,23 @@ Transistor columns are ngspice's, model columns Icarus's; results in mV, differe
 .. csv-table::
    :header: "Input (V)", "Place", "Qupper", "Qlower", "Result", "Residue-corrected", "Model Qupper", "Model Qlower", "Model result", "Model residue-corrected", "Codes (quanta)", "Residue-corrected (quanta)", "Verdict"
 
-   -0.6871, 0.51, -221, 8, -687.500, -687.336, -219, -6, -686.719, -686.997, -1.125, -0.441, miss
-   -0.6013, 0.34, -193, 4, -601.562, -601.668, -193, 6, -600.781, -601.089, -1.000, -0.752, met
-   -0.5154, 0.29, -165, 0, -515.625, -515.832, -165, 2, -514.844, -515.171, -1.000, -0.860, met
-   -0.4299, 0.73, -137, -6, -430.469, -430.391, -137, -4, -429.688, -429.667, -1.000, -0.941, met
-   -0.3440, 0.68, -111, 8, -343.750, -343.985, -109, -8, -343.750, -343.752, -0.125, -0.303, met
+   -0.6871, 0.51, -221, 8, -687.500, -687.336, -219, -6, -686.719, -686.995, -1.125, -0.443, miss
+   -0.6013, 0.34, -193, 4, -601.562, -601.668, -193, 6, -600.781, -601.088, -1.000, -0.754, met
+   -0.5154, 0.29, -165, 0, -515.625, -515.832, -165, 2, -514.844, -515.170, -1.000, -0.861, met
+   -0.4299, 0.73, -137, -6, -430.469, -430.391, -137, -4, -429.688, -429.667, -1.000, -0.942, met
+   -0.3440, 0.68, -111, 8, -343.750, -343.985, -109, -8, -343.750, -343.751, -0.125, -0.304, met
    -0.2581, 0.63, -83, 4, -257.812, -258.121, -83, 4, -257.812, -257.741, +0.000, -0.494, met
    -0.1723, 0.46, -55, -2, -172.656, -172.374, -55, 0, -171.875, -171.927, -1.000, -0.581, met
    -0.0865, 0.28, -27, -6, -86.719, -86.627, -27, -4, -85.938, -86.110, -1.000, -0.672, met
-   -0.0005, 0.36, -1, 8, 0.000, -0.162, -1, 8, 0.000, -0.048, +0.000, -0.148, met
+   -0.0005, 0.36, -1, 8, 0.000, -0.162, -1, 8, 0.000, -0.049, +0.000, -0.147, met
    +0.0849, 0.67, 27, 2, 85.156, 85.133, 27, 2, 85.156, 85.403, +0.000, -0.351, met
    +0.1708, 0.62, 55, -2, 171.094, 170.971, 55, -2, 171.094, 171.317, +0.000, -0.450, met
-   +0.2567, 0.58, 83, -6, 257.031, 256.812, 83, -6, 257.031, 257.234, +0.000, -0.548, met
+   +0.2567, 0.58, 83, -6, 257.031, 256.812, 83, -6, 257.031, 257.233, +0.000, -0.548, met
    +0.3425, 0.40, 109, 6, 342.969, 343.142, 109, 6, 342.969, 343.155, +0.000, -0.017, met
-   +0.4284, 0.35, 137, 2, 428.906, 428.978, 137, 2, 428.906, 429.062, +0.000, -0.109, met
-   +0.5143, 0.30, 165, -2, 514.844, 514.751, 165, -2, 514.844, 514.977, +0.000, -0.293, met
-   +0.5998, 0.74, 193, -8, 600.000, 600.155, 193, -6, 600.781, 600.498, -1.000, -0.446, met
-   +0.6857, 0.70, 219, 6, 686.719, 686.497, 219, 6, 686.719, 686.503, +0.000, -0.008, met
+   +0.4284, 0.35, 137, 2, 428.906, 428.978, 137, 2, 428.906, 429.061, +0.000, -0.108, met
+   +0.5143, 0.30, 165, -2, 514.844, 514.751, 165, -2, 514.844, 514.975, +0.000, -0.292, met
+   +0.5998, 0.74, 193, -8, 600.000, 600.155, 193, -6, 600.781, 600.496, -1.000, -0.444, met
+   +0.6857, 0.70, 219, 6, 686.719, 686.497, 219, 6, 686.719, 686.501, +0.000, -0.005, met
 
 Misses
 ------
@@ -120,7 +123,7 @@ One of the 17 inputs is a model fault by the one-quantum bound:
 
 - **−0.6871 V: the codes differ by −1.125 quanta.** The transistors gave Qupper = −221 and
   Qlower = +8 (−687.500 mV), the model −219 and −6 (−686.719 mV). The residue-corrected
-  values differ by −0.441 quanta (−687.336 against −686.997 mV).
+  values differ by −0.443 quanta (−687.336 against −686.995 mV).
 
 Where the two step-1 counts differ by 2, the lower count must make up 2/K = 16.25 counts,
 and a difference of Qlower is even, so it reads either −0.125 quanta (16 counts, as at
@@ -134,10 +137,10 @@ Observations
 - Six more inputs differ by exactly one quantum in the codes (the same Qupper, the
   transistors' Qlower two counts below the model's): at the bound, not beyond it. Nine agree
   exactly, and one differs by −0.125 quanta.
-- Every residue-corrected difference is negative, from −0.008 to −0.941 quanta
+- Every residue-corrected difference is negative, from −0.005 to −0.942 quanta
   (mean −0.436, −0.34 mV): the transistors read below the model over the whole range, the
   closest to the bound at −0.4299 V.
-- Against the input, the transistors' residue-corrected error fits 0.09 mV
+- In the first run, against the input, the transistors' residue-corrected error fits 0.09 mV
   + 0.88 mV/V·vin + 0.031 mV·Qlower (root-mean-square remainder 0.04 mV over the 17
   inputs), the model's 0.45 mV + 0.46 mV/V·vin + 0.005 mV·Qlower (0.01 mV). The model's
   Qlower term is the nominal K of the formula, (0.125 − 0.12308)·Vr1/N = 0.006 mV a count;

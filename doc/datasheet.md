@@ -288,7 +288,7 @@ extracted value and the offset moved by ±10 mV.
 
 Transistors minus model in lower-step quanta 2·K·Vr1/N, codes and residue-corrected
 results, for full conversions (N = 256, M = 16) of 17 inputs over ±0.7 V at tt, placed off
-the code centres. The run is `make range` of 2026-12-22 at commit cc2f25c, outside CI: the
+the code centres. The run is `make range` of 2026-12-22 at commit ddc1438, outside CI: the
 schematic cells with the drawn integrator's extraction against the model with the block
 parameters that the same run took at tt (doc/range.rst holds its table). One input,
 −0.6871 V, is beyond one quantum in the codes (−1.125 quanta) and stands there as a listed
