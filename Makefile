@@ -112,10 +112,15 @@ noise: build
 	@for corner in tt ss_cold ss_hot ff_cold; do signoff sim signoff/cicstep.toml noise --corner $$corner | head -1; done
 
 # CROSSINGS
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
-# The logs go to build/crossings/ and the results are recorded in doc/crossings.rst.
+# Each block's shortest bench at the crossings of the specification's ranges, the short
+# conversions at both ends of the input common-mode range at ss_cold and ff_cold, and the
+# loading figures at the four corners, outside CI. The logs go to build/crossings/, the
+# results are recorded in doc/crossings.rst and the loading in doc/datasheet.md.
 CROSSING_BENCHES = ota_ac cmfb_loop startup comparator phasegen settle leak
 CROSSING_CORNERS = ff_hot_low ff_hot_high ss_cold_high ss_passives_low ff_passives_high
+COMMON_MODE_BENCHES = common_mode_low common_mode_high
+COMMON_MODE_CORNERS = ss_cold ff_cold
+LOADING_CORNERS = tt ss_cold ss_hot ff_cold
 
 crossings: build
 	@mkdir -p build/crossings
@@ -124,6 +129,16 @@ crossings: build
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	  grep -E '^row|rror' build/crossings/$$bench.$$corner.log; \
 	done; done
+	@for bench in $(COMMON_MODE_BENCHES); do for corner in $(COMMON_MODE_CORNERS); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	  grep -E '^row|rror' build/crossings/$$bench.$$corner.log; \
+	done; done
+	@for corner in $(LOADING_CORNERS); do \
+	  echo "== loading at $$corner"; \
+	  signoff sim crossings/crossings.toml loading --corner $$corner > build/crossings/loading.$$corner.log 2>&1; \
+	  grep -E '^loading|rror' build/crossings/loading.$$corner.log; \
+	done
 
 clean:
 	rm -rf build
