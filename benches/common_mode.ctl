@@ -31,27 +31,23 @@ if abs(residue_negative_error_mv) > residue_error_mv
 end
 
 * BOTTOM PLATES AT THE END OF P1
-* The larger of the two pins' differences from their bottom plates 1 ns before clk falls,
-* in cycle 33 of step 1 of the conversions of +0.7 and -0.7 V, shows whether the input
-* gates have settled the sample.
-unlet pin_p
-unlet pin_n
-unlet plate_p
-unlet plate_n
-meas tran pin_p find v(vinp) at=120.499u
-meas tran pin_n find v(vinn) at=120.499u
-meas tran plate_p find v(xdut.xint.binp) at=120.499u
-meas tran plate_n find v(xdut.xint.binn) at=120.499u
-let sampling_positive_uv = 1e6 * max(abs(pin_p - plate_p), abs(pin_n - plate_n))
-unlet pin_p
-unlet pin_n
-unlet plate_p
-unlet plate_n
-meas tran pin_p find v(vinp) at=204.499u
-meas tran pin_n find v(vinn) at=204.499u
-meas tran plate_p find v(xdut.xint.binp) at=204.499u
-meas tran plate_n find v(xdut.xint.binn) at=204.499u
-let sampling_negative_uv = 1e6 * max(abs(pin_p - plate_p), abs(pin_n - plate_n))
+* The larger of the two pins' mean differences from their bottom plates over the last
+* 200 ns before clk falls, in cycle 33 of step 1 of the conversions of +0.7 and -0.7 V,
+* shows whether the input gates have settled the sample. The mean is taken because the
+* trapezoidal rule rings on these nodes, which are far faster than the step cap, and
+* changes the difference's sign at every time point.
+let lag_p = v(vinp) - v(xdut.xint.binp)
+let lag_n = v(vinn) - v(xdut.xint.binn)
+unlet mean_p
+unlet mean_n
+meas tran mean_p avg lag_p from=120.299u to=120.499u
+meas tran mean_n avg lag_n from=120.299u to=120.499u
+let sampling_positive_uv = 1e6 * max(abs(mean_p), abs(mean_n))
+unlet mean_p
+unlet mean_n
+meas tran mean_p avg lag_p from=204.299u to=204.499u
+meas tran mean_n avg lag_n from=204.299u to=204.499u
+let sampling_negative_uv = 1e6 * max(abs(mean_p), abs(mean_n))
 
 * A result that could not be formed leaves this at 0.
 let results_good = 0
