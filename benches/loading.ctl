@@ -13,8 +13,11 @@ let window_cycles[0] = 56
 let window_cycles[1] = 56
 let window_cycles[2] = 8
 
-* A failed meas keeps the old value of its vector, so each is cleared first, and a window
-* that misses one prints nothing.
+* A failed meas keeps the old value of its vector, so each is cleared first with the
+* figures of the window before, and a window that misses one prints nothing. A window
+* past the end of the run must be refused here, because meas then integrates up to the
+* end, or over nothing, without failing.
+let run_end = vecmax(time)
 let index = 0
 foreach window positive zero reset
   let from = window_start[index]
@@ -25,6 +28,11 @@ foreach window positive zero reset
   unlet q_vrefp
   unlet q_vrefn
   unlet i_supply
+  unlet vinp_fc
+  unlet vinn_fc
+  unlet vrefp_fc
+  unlet vrefn_fc
+  unlet idd_ua
   meas tran q_vinp integ i(vinp_source) from=$&from to=$&to
   meas tran q_vinn integ i(vinn_source) from=$&from to=$&to
   meas tran q_vrefp integ i(vrefp_source) from=$&from to=$&to
@@ -38,7 +46,7 @@ foreach window positive zero reset
   let vrefn_fc = -1e15 * q_vrefn / cycles
   let idd_ua = -1e6 * i_supply
   let window_good = 0
-  let window_good = abs(vinp_fc) + abs(vinn_fc) + abs(vrefp_fc) + abs(vrefn_fc) + abs(idd_ua) lt 1e9
+  let window_good = (to le run_end) * (abs(vinp_fc) + abs(vinn_fc) + abs(vrefp_fc) + abs(vrefn_fc) + abs(idd_ua) lt 1e9)
   if window_good
     echo "vinp_fc_$window = $&vinp_fc"
     echo "vinn_fc_$window = $&vinn_fc"
