@@ -191,6 +191,109 @@ crosses ahead of p1d's rise, when ins may open.
      - 0
      - 0
 
+Input common mode
+-----------------
+
+The datasheet gives an input common mode of 0.7 to 0.9 V, and every channel bench of CI
+runs at 0.8 V. At 0.9 V with +0.35 V a side the positive pin sits at 1.25 V, where the
+input gate's LVT NMOS has 0.37 V of gate drive at ss_cold before its body effect. At
+0.7 V with -0.35 V a side the negative pin sits at 0.35 V, where the PMOS has as little.
+Two decks run the short conversions of conv_short (N = 64, M = 16) at one common mode
+each: 0 V, then +0.7 V and -0.7 V, each input changed in step 2 of the conversion before.
+benches/common_mode_low.sp sets 0.7 V and benches/common_mode_high.sp 0.9 V, around the
+body in benches/common_mode.spice. Each prints the error of ±0.7 V after the zero-input
+result, by the code and residue-corrected, and crossings/crossings.toml holds both
+against the 5 mV of the conv_short row at ss_cold and ff_cold. The decks also print how
+far each bottom plate of the input bank lies from its pin on average over the last 200 ns
+before clk falls, in cycle 33 of step 1.
+
+The runs below were made on 2026-12-22 on the work tree at commit 70e0eca with
+``signoff sim crossings/crossings.toml BENCH --corner CORNER``, schematic cells with the
+drawn integrator extracted, two runs at a time on two cores with one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - common_mode_low, ss_cold
+     - common_mode_low, ff_cold
+     - common_mode_high, ss_cold
+     - common_mode_high, ff_cold
+   * - Input common mode, pins at +0.7 V
+     - 0.7 V, 1.05 and 0.35 V
+     - 0.7 V, 1.05 and 0.35 V
+     - 0.9 V, 1.25 and 0.55 V
+     - 0.9 V, 1.25 and 0.55 V
+   * - Codes of 0 V, upper and lower
+     - -1, 8
+     - 1, -8
+     - -1, 8
+     - 1, -8
+   * - Codes of +0.7 V and of -0.7 V
+     - 57, -8 and -57, 8
+     - 57, -8 and -57, 8
+     - 57, -8 and -57, 8
+     - 57, -8 and -57, 8
+   * - Error at +0.7 and -0.7 V by the code (≤ 5 mV)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Zero-input result, residue-corrected (mV)
+     - 1.016
+     - -1.187
+     - 1.052
+     - -1.140
+   * - Error at +0.7 V, residue-corrected (mV)
+     - -1.469
+     - 0.471
+     - -1.671
+     - 0.546
+   * - Error at -0.7 V, residue-corrected (mV)
+     - -0.467
+     - 2.024
+     - -0.387
+     - 1.842
+   * - Larger residue-corrected error (≤ 5 mV)
+     - 1.469
+     - 2.024
+     - 1.671
+     - 1.842
+   * - Bottom plate against its pin at the end of p1, +0.7 and -0.7 V (µV)
+     - 0.006, 0.010
+     - 0.005, 0.011
+     - 0.020, 0.015
+     - 0.015, 0.018
+   * - Edge margin (ns)
+     - 8.59
+     - 4.155
+     - 8.598
+     - 4.155
+   * - CPU a cycle (s), 254 cycles
+     - 0.95
+     - 1.18
+     - 1.06
+     - 1.16
+
+Every case holds. The codes are exact at both ends of the range and at both corners, and
+the residue-corrected errors stay within 2.1 mV. Most of each residue-corrected error is
+the zero-input result taken off, +1.0 mV at ss_cold, where the zero-input conversion ends
+in -1 and 8, and -1.2 mV at ff_cold, where it ends in 1 and -8. Between
+0.7 and 0.9 V at one corner the residue-corrected figures move by 0.21 mV at most.
+
+At ss_cold the NMOS of the input gate is off at 1.25 V (790 MΩ with 1 mV across it) and
+the PMOS off at 0.35 V (890 MΩ), but the other device then has 2.5 and 0.53 kΩ, so one
+device samples each end of the range and it is the stronger one there. The gate's highest
+resistance, 9.4 kΩ, lies at 0.85 V, close to the 0.8 V that every bench samples, which
+makes a time constant under 2 ns with the bank. The bottom plates settle to within 0.02 µV
+of their pins on average in every case. The solver rings on these nodes by about 0.11 mV
+from one time point to the next, which is why the decks print a mean.
+doc/notes/input-gate-at-common-mode-ends.md holds the gate's resistance over the input
+range and the ringing.
+
+These four runs and the four loading runs of the datasheet (benches/loading.sp) add
+about 32 CPU-minutes to ``make crossings``.
+
 Failures and what was done
 --------------------------
 

@@ -92,7 +92,10 @@ inside its row, so its entry against inl is a listed miss
 
 The crossings of the specification's ranges are recorded in doc/crossings.rst, and every
 row holds there after the benches' common-mode start was corrected
-(doc/notes/common-mode-at-operating-point.md).
+(doc/notes/common-mode-at-operating-point.md). `make crossings` also runs short conversions
+of ±0.7 V at 0.7 and 0.9 V input common mode at ss_cold and ff_cold, which return the exact
+codes, and the loading deck behind the datasheet's table of input, reference and supply
+charge.
 
 ## Model
 

@@ -81,6 +81,11 @@ the CI run named under Results). A test mode measures K on the chip.
 | Input source | about 200 Ω a side, settled within each p1 of step 1 |
 | Clock | 1 MHz, 50% duty cycle |
 
+The specification's rows run at 0.8 V common mode. At both ends of the common-mode range,
+short conversions of +0.7 and -0.7 V returned the exact codes at ss_cold and ff_cold, with
+residue-corrected errors within 2.1 mV (common_mode_low and common_mode_high in
+doc/crossings.rst, 2026-12-22, schematic cells with the drawn integrator extracted).
+
 ## Conversion timing
 
 phasegen makes p1 while clk is high and p2 while it is low, and p1 clocks the sequencer.
@@ -164,6 +169,51 @@ The VCM and VCMI tap string across the references draws about 12 µA from them, 
 a 20 Ω buffer Vr1 at the pins sits 0.39 to 0.56 mV low (0.79944 to 0.79961 V at the four
 corners, from the transfer block runs of the conv_short bench in the CI run named under
 Results). That is a gain error of about 0.06% that the model carries in its reference.
+
+## Loading
+
+The input bank takes charge from the pins only in the p1 phases of step 1, 64 of the 82
+cycles of a short conversion and 256 of the 274 of a full one. Outside p1 its bottom plates
+are off the pins and shorted together, so each p1 draws the sampled capacitance times the
+pin's distance from the input common mode, and a zero differential input draws next to
+nothing at any common mode. DAC1 moves its bottom plates between VCM and the references in
+every cycle of step 1 and the handover. The VCM and VCMI tap string across the references
+draws a steady current that is much larger than DAC1's charge, in reset too. The channel has
+no power-down, so its supply current in reset is that of a conversion.
+
+The figures below come from benches/loading.sp, run with
+`signoff sim crossings/crossings.toml loading --corner CORNER` (part of `make crossings`)
+on 2026-12-22 on the work tree at commit 6571ab1, schematic cells with the drawn integrator
+extracted. The deck runs the channel with the sequencer through a short conversion of
++0.7 V at 0.8 V common mode (vinp 1.15 V, vinn 0.45 V), then one of 0 V (both pins at
+0.8 V), each pin through 200 Ω and each reference through 20 Ω with 20 pF as under
+Operating conditions. It integrates the current of each source over 56 whole cycles of
+step 1 of each conversion, and over 8 cycles in reset after the second. A charge is the
+one that the source delivers into the pin, and 1 pC a cycle is 1 µA at 1 MHz. The sampling
+capacitors are the cell netlist's two 5 × 5 µm cap_mim_m3_1 units a pin at the kit's MIM
+parameters for the corner, and the bottom-plate figure is the sum of the capacitances on
+the input bank's bottom-plate nets in the integrator's Magic extraction.
+
+| Quantity | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Sampling capacitors a pin (fF, netlist) | 106.1 | 122.7 | 122.7 | 91.0 |
+| Extracted capacitance on a bottom plate (fF) | 52.3 and 53.3 | 52.3 and 53.3 | 52.3 and 53.3 | 52.3 and 53.3 |
+| Charge a step-1 cycle from vinp and vinn at +0.7 V (fC) | 63.7, -63.7 | 69.0, -69.1 | 70.2, -68.9 | 57.8, -58.0 |
+| Sampled capacitance, that charge over 0.35 V (fF) | 182, 182 | 197, 198 | 201, 197 | 165, 166 |
+| Charge a step-1 cycle from vinp and vinn at 0 V (fC) | 0.24, 0.13 | 0.95, 1.20 | 0.54, 0.68 | 0.07, 0.14 |
+| Charge a step-1 cycle from vrefp at +0.7 V (pC) | 11.834 | 10.792 | 9.907 | 14.136 |
+| Charge a step-1 cycle from vrefp at 0 V (pC) | 11.830 | 10.788 | 9.904 | 14.133 |
+| Charge a cycle from vrefp in reset (pC) | 11.758 | 10.710 | 9.824 | 14.068 |
+| DAC1's part at +0.7 and 0 V, step 1 less reset (fC) | 76, 72 | 82, 78 | 83, 79 | 68, 65 |
+| Supply current in step 1 at +0.7 V (µA) | 94.3 | 62.4 | 95.5 | 95.1 |
+| Supply current in step 1 at 0 V (µA) | 94.3 | 62.4 | 95.6 | 95.2 |
+| Supply current idle in reset (µA) | 94.2 | 62.3 | 95.4 | 95.0 |
+
+vrefn takes the same charge back, within 1 fC a cycle of vrefp's figure at every corner
+and input. The sampled capacitance holds the MIM units, the bottom-plate wiring and the
+switches' junctions, 74 to 78 fF above the units, of which the extraction accounts for
+52 to 53 fF. At 0 V a pin draws 1.2 fC a cycle or less, under 2% of its charge at +0.7 V.
+The supply current at tt matches the supply row's 0.0944 mA from benches/supply.sp.
 
 ## Model parameters
 
