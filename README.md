@@ -84,7 +84,9 @@ analog error under half a step. The residue-corrected rows, ((Qupper + K·Qlower
 3·(outn − outp))/N with the nominal K, show the margin that the code hides. Four faults
 are planted as patches on a copy and three are caught. The input pair at minimum length
 stays inside the INL row, which is a listed miss (doc/notes/input-pair-length-fault.md).
-The crossings of the specification's ranges are recorded in doc/crossings.rst.
+The crossings of the specification's ranges are recorded in doc/crossings.rst, with
+short conversions of ±0.7 V at 0.7 and 0.9 V input common mode at ss_cold and ff_cold,
+which return the exact codes. The datasheet gives the input, reference and supply loading.
 The model against the transistors over the whole input range is recorded in
 doc/range.rst (`make range`, outside CI).
 
