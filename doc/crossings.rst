@@ -294,6 +294,64 @@ range and the ringing.
 These four runs and the four loading runs of the datasheet (benches/loading.sp) add
 about 32 CPU-minutes to ``make crossings``.
 
+Leak at the conversion's swing
+------------------------------
+
+After the leak bench moved to three residues up to 0.5 V (doc/notes/leak-at-swing.md), it
+was rerun at every crossing on the work tree on 2026-12-22 at commit 0c6c36c's code, with
+``signoff sim crossings/crossings.toml leak --corner CORNER``. The hot crossings miss the
+420 ppm of the project's leak row, because the OTA's gain falls towards the swing at
+125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ff_hot_low
+     - ff_hot_high
+     - ss_cold_high
+     - ss_passives_low
+     - ff_passives_high
+   * - leak at the largest residue (≤ 420 ppm)
+     - 1340
+     - 826
+     - 118
+     - 1872
+     - 138
+   * - largest residue (mV)
+     - 493
+     - 496
+     - 501
+     - 491
+     - 501
+   * - a, near zero residue (ppm)
+     - 135
+     - 16
+     - 116
+     - 173
+     - 136
+   * - b (ppm/V²)
+     - 4961
+     - 3284
+     - 7
+     - 7057
+     - 8
+   * - loop gain near zero and at the largest residue (dB)
+     - 75.4, 55.4
+     - 93.7, 59.6
+     - 76.7, 76.5
+     - 73.2, 52.5
+     - 75.3, 75.2
+
+The channel still converts there. Short conversions of ±0.7 V on transistors, the
+common-mode decks of the section above, returned the exact codes at the two worst
+crossings on the same day: common_mode_high at ss_passives_low (0.9 V common mode) with a
+residue-corrected error of 2.02 mV, and common_mode_low at ff_hot_low (0.7 V) with
+2.01 mV. The model does not: the inl bench at ss_passives_low gave 22.8 mV, because the
+clip from ota_dc, where the OTA's DC gain has fallen to a tenth, lies at 0.41 V there, below
+the 0.49 V that the transistors reach, and the model's hard clip cuts the conversion. Both
+misses stand in signoff/pending.
+
 Failures and what was done
 --------------------------
 

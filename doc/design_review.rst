@@ -329,7 +329,12 @@ each row (schematic cells, drawn integrator extracted), unless a row names anoth
        The leak row takes it at the largest residue, and the model takes a and b. The clip
        comes from a DC sweep of the OTA (ota_dc), and the remaining parameters are stated
        as design values in doc/verification.md (doc/notes/leak-at-swing.md).
-     - LEAKCOVER
+     - leak at every corner and inl at both slow corners in the clean-clone CI run at
+       0c6c36c: 132, 142, 295 and 137 ppm at 0.5 V (tt, ss_cold, ss_hot, ff_cold) against
+       123 to 153 ppm at 0.15 V before, inl 0.275 and 0.221 mV as before
+       (doc/notes/leak-at-swing.md). At the hot crossings the leak at the swing is 826 to
+       1872 ppm and the model's clip cuts at 0.41 V, both open in signoff/pending
+       (doc/crossings.rst)
    * - L2
      - The code rows of conv_short, conv_full and supply_step read 0 for any error under
        half a step, because their inputs lie on code centres.
@@ -337,20 +342,27 @@ each row (schematic cells, drawn integrator extracted), unless a row names anoth
      - Project rows conv_short_residue (5 mV, every corner), conv_full_residue (2 mV, tt)
        and supply_step_residue (2 mV, stretch) on the residue-corrected figures, beside the
        code rows in the README and the datasheet.
-     - RESIDUECOVER
+     - conv_short_residue 1.59 to 2.06 mV, conv_full_residue 0.26 mV and
+       supply_step_residue 0.11 to 0.22 mV in the clean-clone CI run at 0c6c36c
    * - L3
      - Every bench ran at 0.8 V input common mode, against the datasheet's 0.7 to 0.9 V, and
        the input and reference loading was missing.
      - serious for a user
-     - CMFIX
-     - CMCOVER
+     - Short conversions of ±0.7 V at 0.7 and 0.9 V input common mode at ss_cold and
+       ff_cold in ``make crossings`` (common_mode_low, common_mode_high), and a loading deck
+       behind the datasheet's loading table. The input switches needed no change.
+     - ``make crossings`` benches on 2026-12-22 at 70e0eca: exact codes in all eight
+       conversions and residue-corrected errors within 2.1 mV (doc/crossings.rst), and the
+       loading deck at the four corners at 6571ab1 (datasheet, Loading)
    * - build
      - ``make`` on a clean clone printed 7,259 lines of tool output before its first
        conversion line.
      - minor
      - Each build step runs through tools/step.sh, prints one line, keeps its tool's log
        under build/log and shows the log's last 200 lines only when the step fails.
-     - BUILDCOVER
+     - the clean-clone CI run at 0c6c36c, whose build printed 14 lines; a broken
+       schematic, a Magic script error and Verilog syntax errors on a scratch copy each
+       stopped make with the tool's log shown
    * - README
      - The README repeated the logic bench, the tester and the CPU record at length.
      - minor
@@ -362,8 +374,12 @@ each row (schematic cells, drawn integrator extracted), unless a row names anoth
    * - range
      - The agreement rows compare the model and the transistors at ±0.6 V only.
      - serious for a model that claims the whole range
-     - RANGEFIX
-     - RANGECOVER
+     - ``make range``, outside CI, converts 17 inputs over ±0.7 V off the code centres at
+       tt on transistors and on the model with the block parameters of the same corner, and
+       doc/range.rst records both with their difference.
+     - ``make range`` on 2026-12-22 at ddc1438: 16 inputs within one quantum, and
+       -0.6871 V beyond it (1.125 quanta in the codes, 0.44 residue-corrected), listed in
+       signoff/pending as range_model_agreement
 
 Checked and found sound
 -----------------------

@@ -43,8 +43,8 @@ handover of a conversion are over.
 
 The datasheet, doc/datasheet.md, holds every row of the specification with its figure at
 each corner, the timing, the K calibration, the mismatch spreads, a noise estimate and the
-main curves. The figures below come from the clean-clone CI run of `.ci/run` on 2026-12-21
-at commit a59d118 (empty HOME, eight cores). It ended SIGNOFF OPEN for the channel, with
+main curves. The figures below come from the clean-clone CI run of `.ci/run` on 2026-12-22
+at commit 0c6c36c (empty HOME, eight cores). It ended SIGNOFF OPEN for the channel, with
 every spec row met and only pending items open, and SIGNOFF PASS for the drawn integrator.
 The run of the same commit pinned to two cores gave the same spec/values.csv. Transistor figures come from the schematic cells with the drawn integrator's
 extraction wherever a bench contains the integrator (capacitance only). The corners are tt
@@ -74,7 +74,7 @@ because its row is stated at fewer corners.
 | Setup and hold slack, slow and fast (ns), routing violations | ≥ 0, ≥ 0, 0 | 285.2, 0.269, 0 | | | | OpenROAD flow |
 
 The project rows (test-mode count against L·K at 0.22 to 0.27 counts, the OTA gain at
-125 C and 1.62 V at 67.3 dB, the leak at 123 to 153 ppm a cycle, K under mismatch at
+125 C and 1.62 V at 67.3 dB, the leak at 132 to 295 ppm a cycle at the 0.5 V swing, K under mismatch at
 +2.5 to +3.1%, the comparator offset at -36.9 to 37.3 mV, the phase gap at 4.0 to 11.2 ns,
 bank isolation and comparator decisions) are met as well, and the datasheet lists them.
 The drawn integrator's charge_ratio row reads -0.0032 to -0.0016 mV.

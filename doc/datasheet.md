@@ -228,7 +228,9 @@ the CI run named under Results (schematic cells, drawn array extracted).
 | Transfer time constant (ns) | 12.3 | 12.5 | 15.3 | 9.9 |
 | Steepest transfer slope (V/µs) | 18.3 | 17.8 | 15.8 | 21.6 |
 | Vr1 at the pins (V) | 0.79953 | 0.79957 | 0.79961 | 0.79944 |
-| Leak a cycle (ppm) | 124 | 139 | 152 | 135 |
+| Leak a cycle near zero residue, a (ppm) | 122 | 138 | 107 | 135 |
+| Growth of the leak with the residue squared, b (ppm/V²) | 41 | 16 | 753 | 13 |
+| Differential output clip, DC sweep of the OTA (V) | 0.76 | 0.96 | 0.54 | 0.90 |
 | Systematic input offset (mV) | 0.45 | 1.15 | -0.076 | 0.17 |
 | Systematic comparator offset (mV) | -0.30 | -0.30 | -0.30 | -0.30 |
 
@@ -239,7 +241,7 @@ offset lies within ±1.5 mV of -0.3 mV.
 
 <!-- BEGIN RESULTS -->
 These tables are written by tools/datasheet.tcl from spec/values.csv and spec/table.md of
-the clean-clone CI run of 2026-12-21 at commit a59d118 (eight cores). Edit the generator, not the tables.
+the clean-clone CI run of 2026-12-22 at commit 0c6c36c (eight cores). Edit the generator, not the tables.
 
 Channel (signoff/cicstep.toml):
 
@@ -252,12 +254,15 @@ Channel (signoff/cicstep.toml):
 | Bias start-up after a supply ramp | ≤ 20 | us | 9 | 8 | 9 | 9 | schematic, drawn integrator extracted | met on the schematic |
 | Full Vr1 step, error from 400 ns to the end of the phase | ≤ 0.05 | % | 0.001313 | 0.004389 | 0.001013 | 0.002852 | schematic, drawn integrator extracted | met on the schematic |
 | Short conversion error at -0.6 and +0.6 V, zero-input result subtracted | ≤ 5 | mV | 0 | 0 | 0 | 0 | schematic, drawn integrator extracted | met on the schematic |
+| Short conversion error at -0.6 and +0.6 V, zero-input result subtracted, residue-corrected | ≤ 5 | mV | 1.716 | 1.594 | 1.658 | 2.06 | schematic, drawn integrator extracted | met on the schematic |
 | Full 274-cycle conversion error at +0.45 V | ≤ 2 | mV | 0 |  |  |  | schematic, drawn integrator extracted | met on the schematic |
+| Full 274-cycle conversion error at +0.45 V, residue-corrected | ≤ 2 | mV | 0.2622 |  |  |  | schematic, drawn integrator extracted | met on the schematic |
 | Untrimmed input offset, mean and three sigma | -10 to 10 | mV | -4.316 to 6.7 (mean ± 3σ of 30) |  |  |  | schematic, drawn integrator extracted | met on the schematic |
 | Supply current during conversion | ≤ 0.4 | mA | 0.09443 |  |  |  | schematic, drawn integrator extracted | met on the schematic |
 | Result shift for a 100 mV supply step in a short conversion (stretch) | ≤ 2 | mV | 0 | 0 | 0 | 0 | schematic, drawn integrator extracted | met on the schematic (stretch) |
-| INL over +-0.7 V after the test-mode K, K off by up to 20% | ≤ 0.8 | mV |  | 0.2747 | 0.2212 |  | model, block runs on the schematic cells and the drawn array | met on the schematic |
-| INL stretch (stretch) | ≤ 0.4 | mV |  | 0.2747 | 0.2212 |  | model, block runs on the schematic cells and the drawn array | met on the schematic (stretch) |
+| Result shift for a 100 mV supply step in a short conversion, residue-corrected (stretch) | ≤ 2 | mV | 0.1759 | 0.1339 | 0.1104 | 0.2219 | schematic, drawn integrator extracted | met on the schematic (stretch) |
+| INL over +-0.7 V after the test-mode K, K off by up to 20% | ≤ 0.8 | mV |  | 0.2747 | 0.2209 |  | model, block runs on the schematic cells and the drawn array | met on the schematic |
+| INL stretch (stretch) | ≤ 0.4 | mV |  | 0.2747 | 0.2209 |  | model, block runs on the schematic cells and the drawn array | met on the schematic (stretch) |
 | Model against transistors, short conversion combined result | ≤ 1 | LSB | 0.1248 | 0.1125 | 0 | 0 | transistors against the model | met on the schematic |
 | Model against transistors, 128-cycle test-mode count | ≤ 2 | counts | 0 | 0 | 0 | 0 | transistors against the model | met on the schematic |
 | Sequencer bench failures | ≤ 0 | failures | 0 |  |  |  | RTL in Icarus | met |
@@ -267,7 +272,7 @@ Channel (signoff/cicstep.toml):
 | Routing violations | ≤ 0 | violations | 0 |  |  |  | OpenROAD flow on sky130hd | met |
 | 128-cycle test-mode count against L·K from the drawn array's capacitors | ≤ 2 | counts | 0.2458 | 0.222 | 0.2578 | 0.2703 | schematic, drawn integrator extracted | met on the schematic |
 | OTA DC gain, fast transistors at 125 C and 1.62 V, the crossing where it first fell short | ≥ 66 | dB |  |  |  | 67.28 | schematic, drawn integrator extracted | met on the schematic |
-| Integrator leak per idle cycle, from the summing-node error of a preloaded residue | ≤ 420 | ppm | 123.4 | 138.7 | 152.5 | 134.4 | schematic, drawn integrator extracted | met on the schematic |
+| Integrator leak per idle cycle at the largest preloaded residue, about 0.5 V, the swing of a conversion at full input | ≤ 420 | ppm | 131.9 | 142.0 | 295.4 | 137.1 | schematic, drawn integrator extracted | met on the schematic |
 | K of every mismatch sample within 20% of nominal, the range over which the INL row holds | -20 to 20 | % | 2.518 to 3.077 (30 samples) |  |  |  | schematic, drawn integrator extracted | met |
 | Comparator input offset under mismatch, mean and three sigma | -45 to 45 | mV | -36.88 to 37.28 (mean ± 3σ of 30) |  |  |  | schematic | met on the schematic |
 | Non-overlap gap between the bottom-plate phases and the next phase | ≥ 3 | ns | 6.697 | 8.324 | 11.24 | 4.002 | schematic | met on the schematic |

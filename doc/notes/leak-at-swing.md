@@ -30,3 +30,11 @@ The leak at the swing is nearly twice the old row's figure at ss_hot and still i
 420 ppm. The INL hardly moves, because it is set by the K error and the offset, not by the
 leak. Six preload runs in place of two cost about 40 s more analysis a corner, in the leak
 bench and in the block runs of conv_short and inl.
+
+## At the crossings
+
+The same bench at the crossings (doc/crossings.rst, 2026-12-22) gives 826 to 1872 ppm at
+the 0.5 V residue at the three hot crossings, over the leak row's 420 ppm, with the loop
+gain down to 52 to 60 dB at the swing. Short conversions of ±0.7 V on transistors still
+return the exact codes there. The OTA's output stage at 125 C is not mended yet, and the
+misses stand in signoff/pending (crossing_leak_swing, model_clip).
