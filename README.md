@@ -88,7 +88,9 @@ The crossings of the specification's ranges are recorded in doc/crossings.rst, w
 short conversions of ±0.7 V at 0.7 and 0.9 V input common mode at ss_cold and ff_cold,
 which return the exact codes. The datasheet gives the input, reference and supply loading.
 The model against the transistors over the whole input range is recorded in
-doc/range.rst (`make range`, outside CI).
+doc/range.rst (`make range`, outside CI). The model takes its block parameters from block
+runs at the corner, except Ci/Cr1, the p2 feedback factor and the p2 settling time, which
+are design values (doc/verification.md).
 
 ## CPU time
 
