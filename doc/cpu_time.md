@@ -80,3 +80,23 @@ saves 5% but lets ins turn on before the sequencer's levels have settled at ff_c
 The same commit took 16.5 minutes and 112.0 CPU-minutes on eight cores in a clean-clone
 CI run earlier on 2026-12-21 on another machine, twice the CPU of the run above, so only
 runs on one machine are compared here.
+
+## After the leak at the conversion's swing
+
+The leak bench preloads three residues of each sign since commit cdc493d, and its deck runs
+as a block run in conv_short, inl and the input-pair fault as well. The whole `.ci/run` of
+commit 0c6c36c, of a59d118 and of d69252b ran again at the same time on the same machine on
+2026-12-22, each on a clean clone pinned to two cores of its own (0,1 for d69252b, 2,3 for
+a59d118, 4,5 for 0c6c36c). The machine was slower than in the runs above, so only the
+figures of this sitting are compared with one another.
+
+| Commit | Wall (min) | CPU (min) | ngspice analysis (s) | Ratio to d69252b |
+|---|---|---|---|---|
+| d69252b | 46.3 | 90.5 | 4792 | 1 |
+| a59d118 | 33.7 | 65.2 | 3341 | 0.72 |
+| 0c6c36c | 36.3 | 69.9 | 3715 | 0.77 |
+
+The leak bench went from 45 to 197 s, inl from 51 to 123 s, the input-pair fault from 49 to
+91 s and the block runs of conv_short by about 110 s. The ratio of 0.72 at a59d118 is the
+same as in the first sitting. 0c6c36c gave the same spec/values.csv as its clean-clone
+run on eight cores.
