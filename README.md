@@ -104,7 +104,10 @@ pair ran at the same time on two cores each, and the eight-core runs one after t
 | all eight cores | 13.5 | 77.5 | 8.3 | 55.7 | 0.72 | ≤ 0.60, and ≤ 30 min of wall time |
 
 The wall time on eight cores is met and the CPU ratio is missed, so channel_cpu stands in
-signoff/pending with its best ratio. doc/cpu_time.md gives the CPU of each bench and of
+signoff/pending with its best ratio. The leak at three residues since then costs more: in a
+second sitting of 2026-12-22, pinned side by side, commit 0c6c36c took 69.9 CPU-minutes and
+36.3 minutes of wall time against 90.5 and 46.3 for d69252b (0.77), inside CI's 120 minutes
+on two cores. doc/cpu_time.md gives the CPU of each bench and of
 each channel deck's cycle, and doc/notes/channel-cpu-per-cycle.md the attempts.
 
 ## Use
