@@ -100,8 +100,8 @@ that the part is not built yet. Its figures come from the schematic, in the CI r
        and one DAC1 transfer with the schematic OTA at every corner, held within the
        conv_short error budget, and its bench prints the extracted K.
      - Row charge_ratio of signoff/integrator.toml on the extracted array: -0.003 to
-       -0.002 mV at every corner, with K from 0.1229 to 0.1233 (clean-clone CI run of
-       2026-12-21).
+       -0.002 mV at every corner, with the one-p2 K from 0.1229 to 0.1233 (clean-clone CI
+       run of 2026-12-21).
 
 Review of the first circuit
 ---------------------------
@@ -219,8 +219,8 @@ run of 2026-12-21 at commit 9ec29f0, unless a row names another run.
      - false figures
      - The mismatch and comparator offset decks run at reltol = 1e-6, where the nominal
        circuit gives 0.0007% and 0.1 mV.
-     - mismatch and comparator_offset, 30 samples at tt: K within 2.5 to 3.1% of nominal,
-       comparator offset σ = 12.4 mV (project rows k_spread and comparator_offset)
+     - mismatch and comparator_offset, 30 samples at tt: K σ = 0.14%, comparator offset
+       σ = 12.4 mV (project rows k_spread and comparator_offset)
    * - C13
      - With a 100 ns maximum step the test-mode deck showed the comparator's SR latch
        flipping before p2d fell and before the comparator was clocked, with nothing
@@ -380,6 +380,12 @@ each row (schematic cells, drawn integrator extracted), unless a row names anoth
      - ``make range`` on 2026-12-22 at ddc1438: 16 inputs within one quantum, and
        -0.6871 V beyond it (1.125 quanta in the codes, 0.44 residue-corrected), listed in
        signoff/pending as range_model_agreement
+   * - docs
+     - The documents called the stretch INL met over ±20% of K, and gave the one-p2 K as
+       the counted K.
+     - misleading
+     - The datasheet and README name the three K values and the lower whole-cycle K.
+     - inl_stretch_between_k in signoff/pending
 
 Checked and found sound
 -----------------------

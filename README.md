@@ -10,7 +10,7 @@ on the residue against Vr2 = K·Vr1 with K nominally 0.125, and the host forms
 Vin/Vr1 = Qupper/N + K·Qlower/N. DAC2 takes its small step from one unit capacitor behind a
 series split, so the split-node parasitic moves K by a few percent. A test mode converts the
 DAC2 charge against DAC1 in two halves of opposite polarity, so the OTA offset cancels and
-the count is L·K.
+the count is L·K, with K the step that DAC2 applies over whole cycles, as in step 2.
 
 ```
                 vrefp vrefn            cmc         cclk
@@ -45,7 +45,8 @@ The datasheet, doc/datasheet.md, holds every row of the specification with its f
 each corner, the timing, the K calibration, the mismatch spreads, a noise estimate and the
 main curves. The figures below come from the clean-clone CI run of `.ci/run` on 2026-12-22
 at commit 0c6c36c (empty HOME, eight cores). It ended SIGNOFF OPEN for the channel, with
-every spec row met and only pending items open, and SIGNOFF PASS for the drawn integrator.
+every spec row met at the points that its bench runs and only pending items open, and
+SIGNOFF PASS for the drawn integrator.
 The run of the same commit pinned to two cores gave the same spec/values.csv. Transistor figures come from the schematic cells with the drawn integrator's
 extraction wherever a bench contains the integrator (capacitance only). The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V,
@@ -67,16 +68,26 @@ because its row is stated at fewer corners.
 | Supply current (mA) | ≤ 0.4 | 0.094 | | | | schematic, extracted array |
 | Result shift for a 100 mV supply step (mV, stretch) | ≤ 2 | 0 | 0 | 0 | 0 | schematic, extracted array |
 | the same, residue-corrected (mV, stretch) | ≤ 2 | 0.18 | 0.13 | 0.11 | 0.22 | schematic, extracted array |
-| INL over ±0.7 V, K off by up to 20% (mV) | ≤ 0.8 (stretch 0.4) | | 0.275 | 0.221 | | model |
+| INL over ±0.7 V, worst of K at 0.8, 1.0 and 1.2 times the extracted value (mV) | ≤ 0.8 (stretch 0.4) | | 0.275 | 0.221 | | model |
 | Model against transistors, short conversion (quanta) | ≤ 1 | 0.12 | 0.11 | 0 | 0 | transistors and model |
 | Model against transistors, 128-cycle count (counts) | ≤ 2 | 0 | 0 | 0 | 0 | transistors and model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Setup and hold slack, slow and fast (ns), routing violations | ≥ 0, ≥ 0, 0 | 285.2, 0.269, 0 | | | | OpenROAD flow |
 
+The INL rows run K at those three values only, and the model's INL rises between them: at
+ss_hot the stretch limit fails for K at 1.14 to 1.15 times the extracted value (up to
+0.449 mV in model runs outside CI at 51f027b, listed in signoff/pending as
+inl_stretch_between_k), while the 0.8 mV row holds (datasheet, under Results).
+
 The project rows (test-mode count against L·K at 0.22 to 0.27 counts, the OTA gain at
-125 C and 1.62 V at 67.3 dB, the leak at 132 to 295 ppm a cycle at the 0.5 V swing, K under mismatch at
-+2.5 to +3.1%, the comparator offset at -36.9 to 37.3 mV, the phase gap at 4.0 to 11.2 ns,
-bank isolation and comparator decisions) are met as well, and the datasheet lists them.
+125 C and 1.62 V at 67.3 dB, the leak at 132 to 295 ppm a cycle at the 0.5 V swing, K of
+30 mismatch samples within ±20% of nominal, the comparator offset at -36.9 to 37.3 mV, the
+phase gap at 4.0 to 11.2 ns, bank isolation and comparator decisions) are met as well, and
+the datasheet lists them. K's σ under mismatch is 0.14%; the mismatch bench's mean of +2.5
+to +3.1% above nominal holds coupling and is not the K that a die counts. The K of the
+ratio bench and of the count row is the DAC2/DAC1 charge of one p2; the split node's
+coupling into the summing nodes returns in p1, so the K that a whole cycle applies, and that
+the test mode counts, is lower by several percent (datasheet, Test mode).
 The drawn integrator's charge_ratio row reads -0.0032 to -0.0016 mV.
 
 The specification's conversion inputs fall on code centres, so a code row reads 0 for any

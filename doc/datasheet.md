@@ -16,8 +16,14 @@ DAC2, whose step is K·Vr1 with K nominally 0.125, and counts Qlower. The input 
 and the sequencer forms the corrected result 4096·Qupper + k_word·Qlower from the K word
 that the tester wrote, so Vin = result·Vr1/(4096·N). DAC2's small step comes from one
 unit capacitor behind a series split, and the parasitic on the split node moves K by a
-few percent (0.1229 to 0.1233 over the four corners in the extracted array, ratio bench of
-the CI run named under Results). A test mode measures K on the chip.
+few percent. The ratio bench of the CI run named under Results gives the DAC2/DAC1 charge
+of one p2 as 0.1229 to 0.1233 over the four corners in the extracted array. The split node
+floats in p2 and is reset to VCMI in p1, and the extracted array couples it straight to
+the summing nodes, so the part of DAC2's p2 charge that comes through that coupling
+returns in the next p1. The K that step 2 applies over whole cycles, which is the K that
+the test mode counts, is therefore lower than the ratio bench's figure by several percent.
+No bench of the CI run reads K over whole cycles, so this datasheet gives no figure for
+it. A test mode measures K on the chip.
 
 ## Block diagram
 
@@ -140,8 +146,14 @@ With tm high, the input bank stays off and DAC2 is applied with a fixed polarity
 input while DAC1 feeds back by D. The sequencer runs L/2 cycles with DAC2 positive, resets
 the integrator for one cycle, and runs L/2 cycles with DAC2 negative while counting its
 decisions inverted, so the OTA offset cancels and the count is L·K within -2.25 to +1.75
-(the bound of the plan's review; the CI run named under Results measured 0.22 to 0.27
-counts from L·K on transistors at L = 128).
+(the bound of the plan's review). Here K is the step that DAC2 applies over whole cycles,
+the same step that it applies in step 2 of a conversion, so the calibrated result is
+correct. It is not the ratio bench's one-p2 charge ratio given above and in the model
+parameters, which is higher by several percent, and a screen on the count must not be set
+from that figure (1024 × 0.1231 = 126 would sit several percent above a die's count). The
+CI run named under Results counted 16 on transistors at L = 128 at every corner, 0.22 to
+0.27 counts above 128 times the ratio bench's K; at that length the count moves in steps
+of 2, so it does not tell the two K apart.
 A run takes L + 2 cycles, 1026 for L = 1024 and 130 for L = 128.
 
 The tester procedure (tester/tester.tcl) runs on every die:
@@ -222,7 +234,7 @@ the CI run named under Results (schematic cells, drawn array extracted).
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| K (DAC2/DAC1 charge) | 0.1231 | 0.1233 | 0.1230 | 0.1229 |
+| K, DAC2/DAC1 charge of one p2 (ratio bench) | 0.1231 | 0.1233 | 0.1230 | 0.1229 |
 | Cin/Cr1 charge ratio - 1 | -5.0e-6 | -4.3e-6 | -3.1e-6 | -5.3e-6 |
 | OTA DC gain, p2 network (dB) | 76.2 | 75.2 | 74.6 | 75.4 |
 | Transfer time constant (ns) | 12.3 | 12.5 | 15.3 | 9.9 |
@@ -236,6 +248,11 @@ the CI run named under Results (schematic cells, drawn array extracted).
 
 The comparator offset search steps by 3 mV, so its systematic figure only says that the
 offset lies within ±1.5 mV of -0.3 mV.
+
+K here is the DAC2/DAC1 charge that one p2 delivers in the ratio bench. The split node's
+coupling into the summing nodes returns in p1, so the K that step 2 applies over whole
+cycles, and that the test mode counts, is lower by several percent. The model applies this
+one figure both in step 2 and in its own test mode.
 
 ## Results
 
@@ -286,6 +303,19 @@ Drawn integrator (signoff/integrator.toml):
 | Input bank against DAC1 charge for equal steps on the extracted array, as the conversion error that it gives at 0.6 V | -2.5 to 2.5 | mV | -0.002975 | -0.002588 | -0.001647 | -0.003163 | extracted | met |
 <!-- END RESULTS -->
 
+The figures of the two INL rows, the specification's row and its stretch, are the worst of
+six model runs at each slow corner, with K at 0.8, 1.0 and 1.2 times the extracted value
+and the systematic offset moved by ±10 mV (the inl bench, benches/model.tcl). CI runs no K
+between those three values, and the model's INL rises between them. Model runs outside CI
+on 2026-12-22, of build/model/inl built at commit 51f027b with each slow corner's
+parameters as this datasheet gives them (the OTA gain from the table above), K stepped by
+0.001 from 0.098 to 0.148 and the offset at its systematic value and moved by ±10 mV, gave
+a worst INL of 0.449 mV at ss_hot and 0.362 mV at ss_cold. At ss_hot the stretch limit of
+0.4 mV fails for K from 0.140 to 0.142, 1.14 to 1.15 times the extracted value (0.407 to
+0.449 mV, with the systematic offset), so the stretch row is met only at the three K values
+that the bench runs, and signoff/pending lists it as inl_stretch_between_k. The 0.8 mV row
+holds at every K of these runs.
+
 ## Mismatch
 
 Thirty fixed-seed mismatch samples at tt (schematic cells with the extracted array, CI run
@@ -294,7 +324,6 @@ named under Results) give the following spreads.
 | Quantity | Figure |
 |---|---|
 | Cin/Cr1 charge ratio, σ | 0.065%, 0.39 mV at 0.6 V (a gain error of the untrimmed result) |
-| K against nominal, range of 30 samples | +2.5 to +3.1% (project row: within ±20%) |
 | K, σ of its value | 0.14% |
 | Untrimmed input offset, mean and 3σ | see the offset row |
 | Comparator offset, σ | 12.4 mV at the integrator output, about 0.15 mV at the input at N = 256 |
@@ -302,7 +331,10 @@ named under Results) give the following spreads.
 The kit's cap_mim_m3_1 mismatch is 0.094% per 5 × 5 µm unit in these runs. The mismatch
 bench steps each pin and reference alone, so the mean of its Cin/Cr1 ratio (-0.29%) holds
 bus coupling that the differential charge-ratio bench cancels (-0.0005%), and only the
-spread is a mismatch figure. The K error of a die is removed by the test mode.
+spread is a mismatch figure. The same holds for K: the mean of the mismatch bench's K holds
+coupling, so its +2.5 to +3.1% above nominal over the 30 samples (the k_spread row) is not
+the K that a die counts, and only the σ of 0.14% is a mismatch figure. The K error of a die
+is removed by the test mode.
 
 ## Noise
 
