@@ -83,11 +83,10 @@ The project rows (test-mode count against L·K at 0.22 to 0.27 counts, the OTA g
 125 C and 1.62 V at 67.3 dB, the leak at 132 to 295 ppm a cycle at the 0.5 V swing, K of
 30 mismatch samples within ±20% of nominal, the comparator offset at -36.9 to 37.3 mV, the
 phase gap at 4.0 to 11.2 ns, bank isolation and comparator decisions) are met as well, and
-the datasheet lists them. K's σ under mismatch is 0.14%; the mismatch bench's mean of +2.5
-to +3.1% above nominal holds coupling and is not the K that a die counts. The K of the
-ratio bench and of the count row is the DAC2/DAC1 charge of one p2; the split node's
-coupling into the summing nodes returns in p1, so the K that a whole cycle applies, and that
-the test mode counts, is lower by several percent (datasheet, Test mode).
+the datasheet lists them. K's σ under mismatch is 0.14%, and the mismatch bench's mean of
++2.5 to +3.1% above nominal holds coupling. The ratio bench's K, used by the count row and
+the model, is the charge of one p2 and lies several percent above the whole-cycle K that
+the test mode counts (datasheet, introduction and Test mode).
 The drawn integrator's charge_ratio row reads -0.0032 to -0.0016 mV.
 
 The specification's conversion inputs fall on code centres, so a code row reads 0 for any

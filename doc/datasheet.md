@@ -249,10 +249,9 @@ the CI run named under Results (schematic cells, drawn array extracted).
 The comparator offset search steps by 3 mV, so its systematic figure only says that the
 offset lies within ±1.5 mV of -0.3 mV.
 
-K here is the DAC2/DAC1 charge that one p2 delivers in the ratio bench. The split node's
-coupling into the summing nodes returns in p1, so the K that step 2 applies over whole
-cycles, and that the test mode counts, is lower by several percent. The model applies this
-one figure both in step 2 and in its own test mode.
+K here is the ratio bench's charge of one p2, several percent above the whole-cycle K that
+step 2 applies and the test mode counts (see the introduction). The model applies this one
+figure both in step 2 and in its own test mode.
 
 ## Results
 
