@@ -85,159 +85,247 @@ C {opin.sym} -560 -180 0 0 {name=p34 lab=rsw}
 C {opin.sym} -560 -160 0 0 {name=p35 lab=rswb}
 C {opin.sym} -560 -140 0 0 {name=p36 lab=cclk}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1g lab=clk}
-C {lab_pin.sym} 20 -30 0 1 {name=l1s lab=vdd}
-C {lab_pin.sym} 20 30 0 1 {name=l1d lab=ckb}
+N -20 -60 20 -60 {lab=vdd}
+N 20 -60 240 -60 {lab=vdd}
+N 240 -60 460 -60 {lab=vdd}
+N 460 -60 680 -60 {lab=vdd}
+N 680 -60 900 -60 {lab=vdd}
+N 900 -60 1120 -60 {lab=vdd}
+N 1120 -60 1340 -60 {lab=vdd}
+N 20 -60 20 -30 {lab=vdd}
+N 240 -60 240 -30 {lab=vdd}
+N 460 -60 460 -30 {lab=vdd}
+N 680 -60 680 -30 {lab=vdd}
+N 900 -60 900 -30 {lab=vdd}
+N 1120 -60 1120 -30 {lab=vdd}
+N 1340 -60 1340 -30 {lab=vdd}
+N -20 460 20 460 {lab=vss}
+N 20 460 240 460 {lab=vss}
+N 240 460 460 460 {lab=vss}
+N 460 460 680 460 {lab=vss}
+N 680 460 900 460 {lab=vss}
+N 900 460 1120 460 {lab=vss}
+N 1120 460 1340 460 {lab=vss}
+N 20 330 20 460 {lab=vss}
+N 240 430 240 460 {lab=vss}
+N 460 330 460 460 {lab=vss}
+N 680 330 680 460 {lab=vss}
+N 900 430 900 460 {lab=vss}
+N 1120 330 1120 460 {lab=vss}
+N 1340 330 1340 460 {lab=vss}
+N -80 150 -60 150 {lab=clk}
+N -60 0 -60 150 {lab=clk}
+N -60 150 -60 300 {lab=clk}
+N -60 0 -20 0 {lab=clk}
+N -60 300 -20 300 {lab=clk}
+N 20 30 20 150 {lab=ckb}
+N 20 150 20 270 {lab=ckb}
+N 20 150 80 150 {lab=ckb}
+N 240 30 380 30 {lab=p1b}
+N 380 0 380 30 {lab=p1b}
+N 380 30 380 150 {lab=p1b}
+N 380 150 380 300 {lab=p1b}
+N 380 0 420 0 {lab=p1b}
+N 380 300 420 300 {lab=p1b}
+N 240 130 240 150 {lab=p1b}
+N 240 150 240 270 {lab=p1b}
+N 240 150 330 150 {lab=p1b}
+N 330 150 380 150 {lab=p1b}
+N 240 330 240 370 {lab=c1}
+N 460 30 460 150 {lab=p1}
+N 460 150 460 270 {lab=p1}
+N 460 150 520 150 {lab=p1}
+N 600 0 640 0 {lab=p1b}
+N 600 0 600 200 {lab=p1b}
+N 600 200 600 300 {lab=p1b}
+N 600 300 640 300 {lab=p1b}
+N 680 30 680 150 {lab=cclk}
+N 680 150 680 270 {lab=cclk}
+N 680 150 740 150 {lab=cclk}
+N 820 0 860 0 {lab=p1}
+N 820 0 820 200 {lab=p1}
+N 820 200 820 300 {lab=p1}
+N 820 300 860 300 {lab=p1}
+N 820 300 820 400 {lab=p1}
+N 820 400 860 400 {lab=p1}
+N 900 30 900 150 {lab=s1}
+N 900 150 900 270 {lab=s1}
+N 900 150 970 150 {lab=s1}
+N 970 150 1040 150 {lab=s1}
+N 1040 0 1080 0 {lab=s1}
+N 1040 0 1040 150 {lab=s1}
+N 1040 150 1040 300 {lab=s1}
+N 1040 300 1080 300 {lab=s1}
+N 900 330 900 370 {lab=lag1}
+N 1120 30 1120 150 {lab=p1d}
+N 1120 150 1120 270 {lab=p1d}
+N 1120 150 1190 150 {lab=p1d}
+N 1190 150 1260 150 {lab=p1d}
+N 1260 0 1300 0 {lab=p1d}
+N 1260 0 1260 100 {lab=p1d}
+N 1260 100 1300 100 {lab=p1d}
+N 1260 100 1260 150 {lab=p1d}
+N 1260 150 1260 300 {lab=p1d}
+N 1260 300 1300 300 {lab=p1d}
+N 1340 30 1340 70 {lab=gap1}
+N 1340 130 1340 150 {lab=g1}
+N 1340 150 1340 270 {lab=g1}
+N 1340 150 1380 150 {lab=g1}
+N 160 640 240 640 {lab=vdd}
+N 240 640 460 640 {lab=vdd}
+N 460 640 900 640 {lab=vdd}
+N 900 640 1120 640 {lab=vdd}
+N 1120 640 1340 640 {lab=vdd}
+N 240 640 240 670 {lab=vdd}
+N 460 640 460 670 {lab=vdd}
+N 900 640 900 670 {lab=vdd}
+N 1120 640 1120 670 {lab=vdd}
+N 1340 640 1340 670 {lab=vdd}
+N 160 1160 240 1160 {lab=vss}
+N 240 1160 460 1160 {lab=vss}
+N 460 1160 900 1160 {lab=vss}
+N 900 1160 1120 1160 {lab=vss}
+N 1120 1160 1340 1160 {lab=vss}
+N 240 1130 240 1160 {lab=vss}
+N 460 1030 460 1160 {lab=vss}
+N 900 1030 900 1160 {lab=vss}
+N 1120 1030 1120 1160 {lab=vss}
+N 1340 1030 1340 1160 {lab=vss}
+N 240 730 380 730 {lab=p2b}
+N 380 700 380 730 {lab=p2b}
+N 380 730 380 850 {lab=p2b}
+N 380 850 380 1000 {lab=p2b}
+N 380 700 420 700 {lab=p2b}
+N 380 1000 420 1000 {lab=p2b}
+N 240 830 240 850 {lab=p2b}
+N 240 850 240 970 {lab=p2b}
+N 240 850 330 850 {lab=p2b}
+N 330 850 380 850 {lab=p2b}
+N 240 1030 240 1070 {lab=c2}
+N 460 730 460 850 {lab=p2}
+N 460 850 460 970 {lab=p2}
+N 460 850 640 850 {lab=p2}
+N 640 850 820 850 {lab=p2}
+N 820 700 860 700 {lab=p2}
+N 820 700 820 850 {lab=p2}
+N 820 850 820 1000 {lab=p2}
+N 820 1000 860 1000 {lab=p2}
+N 900 730 900 850 {lab=s2}
+N 900 850 900 970 {lab=s2}
+N 900 850 970 850 {lab=s2}
+N 970 850 1040 850 {lab=s2}
+N 1040 700 1080 700 {lab=s2}
+N 1040 700 1040 850 {lab=s2}
+N 1040 850 1040 1000 {lab=s2}
+N 1040 1000 1080 1000 {lab=s2}
+N 1120 730 1120 850 {lab=p2d}
+N 1120 850 1120 970 {lab=p2d}
+N 1120 850 1190 850 {lab=p2d}
+N 1190 850 1260 850 {lab=p2d}
+N 1260 700 1300 700 {lab=p2d}
+N 1260 700 1260 800 {lab=p2d}
+N 1260 800 1300 800 {lab=p2d}
+N 1260 800 1260 850 {lab=p2d}
+N 1260 850 1260 1000 {lab=p2d}
+N 1260 1000 1300 1000 {lab=p2d}
+N 1340 730 1340 770 {lab=gap2}
+N 1340 830 1340 850 {lab=g2}
+N 1340 850 1340 970 {lab=g2}
+N 1340 850 1380 850 {lab=g2}
+C {lab_pin.sym} -80 150 0 0 {name=l1g lab=clk}
+C {lab_pin.sym} -20 -60 0 0 {name=l1s lab=vdd}
+C {lab_pin.sym} 80 150 0 1 {name=l1d lab=ckb}
 C {lab_pin.sym} 20 0 0 1 {name=l1b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 300 0 0 {name=l2g lab=clk}
-C {lab_pin.sym} 20 270 0 1 {name=l2d lab=ckb}
-C {lab_pin.sym} 20 330 0 1 {name=l2s lab=vss}
+C {lab_pin.sym} -20 460 0 0 {name=l2s lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l2b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 220 0 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 0 0 0 {name=l3g lab=clk}
-C {lab_pin.sym} 240 -30 0 1 {name=l3s lab=vdd}
-C {lab_pin.sym} 240 30 0 1 {name=l3d lab=p1b}
+C {lab_pin.sym} 330 150 1 0 {name=l3d lab=p1b}
 C {lab_pin.sym} 240 0 0 1 {name=l3b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 220 100 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 100 0 0 {name=l4g lab=g2}
 C {lab_pin.sym} 240 70 0 1 {name=l4s lab=vdd}
-C {lab_pin.sym} 240 130 0 1 {name=l4d lab=p1b}
 C {lab_pin.sym} 240 100 0 1 {name=l4b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 220 300 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 300 0 0 {name=l5g lab=clk}
-C {lab_pin.sym} 240 270 0 1 {name=l5d lab=p1b}
 C {lab_pin.sym} 240 330 0 1 {name=l5s lab=c1}
 C {lab_pin.sym} 240 300 0 1 {name=l5b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 220 400 0 0 {name=MN3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 400 0 0 {name=l6g lab=g2}
-C {lab_pin.sym} 240 370 0 1 {name=l6d lab=c1}
-C {lab_pin.sym} 240 430 0 1 {name=l6s lab=vss}
 C {lab_pin.sym} 240 400 0 1 {name=l6b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 440 0 0 0 {name=MP4 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 0 0 0 {name=l7g lab=p1b}
-C {lab_pin.sym} 460 -30 0 1 {name=l7s lab=vdd}
-C {lab_pin.sym} 460 30 0 1 {name=l7d lab=p1}
+C {lab_pin.sym} 520 150 0 1 {name=l7d lab=p1}
 C {lab_pin.sym} 460 0 0 1 {name=l7b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=MN4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 300 0 0 {name=l8g lab=p1b}
-C {lab_pin.sym} 460 270 0 1 {name=l8d lab=p1}
-C {lab_pin.sym} 460 330 0 1 {name=l8s lab=vss}
 C {lab_pin.sym} 460 300 0 1 {name=l8b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 660 0 0 0 {name=MP5 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 0 0 0 {name=l9g lab=p1b}
-C {lab_pin.sym} 680 -30 0 1 {name=l9s lab=vdd}
-C {lab_pin.sym} 680 30 0 1 {name=l9d lab=cclk}
+C {lab_pin.sym} 600 200 0 0 {name=l9g lab=p1b}
+C {lab_pin.sym} 740 150 0 1 {name=l9d lab=cclk}
 C {lab_pin.sym} 680 0 0 1 {name=l9b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 660 300 0 0 {name=MN5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 300 0 0 {name=l10g lab=p1b}
-C {lab_pin.sym} 680 270 0 1 {name=l10d lab=cclk}
-C {lab_pin.sym} 680 330 0 1 {name=l10s lab=vss}
 C {lab_pin.sym} 680 300 0 1 {name=l10b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 0 0 0 {name=MP6 L=1.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 0 0 0 {name=l11g lab=p1}
-C {lab_pin.sym} 900 -30 0 1 {name=l11s lab=vdd}
-C {lab_pin.sym} 900 30 0 1 {name=l11d lab=s1}
+C {lab_pin.sym} 820 200 0 0 {name=l11g lab=p1}
+C {lab_pin.sym} 970 150 1 0 {name=l11d lab=s1}
 C {lab_pin.sym} 900 0 0 1 {name=l11b lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 300 0 0 {name=MN6 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 300 0 0 {name=l12g lab=p1}
-C {lab_pin.sym} 900 270 0 1 {name=l12d lab=s1}
 C {lab_pin.sym} 900 330 0 1 {name=l12s lab=lag1}
 C {lab_pin.sym} 900 300 0 1 {name=l12b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 400 0 0 {name=MN7 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 400 0 0 {name=l13g lab=p1}
-C {lab_pin.sym} 900 370 0 1 {name=l13d lab=lag1}
-C {lab_pin.sym} 900 430 0 1 {name=l13s lab=vss}
 C {lab_pin.sym} 900 400 0 1 {name=l13b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP7 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 0 0 0 {name=l14g lab=s1}
-C {lab_pin.sym} 1120 -30 0 1 {name=l14s lab=vdd}
-C {lab_pin.sym} 1120 30 0 1 {name=l14d lab=p1d}
+C {lab_pin.sym} 1190 150 1 0 {name=l14d lab=p1d}
 C {lab_pin.sym} 1120 0 0 1 {name=l14b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MN8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 300 0 0 {name=l15g lab=s1}
-C {lab_pin.sym} 1120 270 0 1 {name=l15d lab=p1d}
-C {lab_pin.sym} 1120 330 0 1 {name=l15s lab=vss}
 C {lab_pin.sym} 1120 300 0 1 {name=l15b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 0 0 0 {name=MP8 L=5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1300 0 0 0 {name=l16g lab=p1d}
-C {lab_pin.sym} 1340 -30 0 1 {name=l16s lab=vdd}
 C {lab_pin.sym} 1340 30 0 1 {name=l16d lab=gap1}
 C {lab_pin.sym} 1340 0 0 1 {name=l16b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 100 0 0 {name=MP9 L=5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1300 100 0 0 {name=l17g lab=p1d}
-C {lab_pin.sym} 1340 70 0 1 {name=l17s lab=gap1}
-C {lab_pin.sym} 1340 130 0 1 {name=l17d lab=g1}
+C {lab_pin.sym} 1380 150 0 1 {name=l17d lab=g1}
 C {lab_pin.sym} 1340 100 0 1 {name=l17b lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 300 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1300 300 0 0 {name=l18g lab=p1d}
-C {lab_pin.sym} 1340 270 0 1 {name=l18d lab=g1}
-C {lab_pin.sym} 1340 330 0 1 {name=l18s lab=vss}
 C {lab_pin.sym} 1340 300 0 1 {name=l18b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 220 700 0 0 {name=MP10 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 700 0 0 {name=l19g lab=ckb}
-C {lab_pin.sym} 240 670 0 1 {name=l19s lab=vdd}
-C {lab_pin.sym} 240 730 0 1 {name=l19d lab=p2b}
+C {lab_pin.sym} 160 640 0 0 {name=l19s lab=vdd}
+C {lab_pin.sym} 330 850 1 0 {name=l19d lab=p2b}
 C {lab_pin.sym} 240 700 0 1 {name=l19b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 220 800 0 0 {name=MP11 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 800 0 0 {name=l20g lab=g1}
 C {lab_pin.sym} 240 770 0 1 {name=l20s lab=vdd}
-C {lab_pin.sym} 240 830 0 1 {name=l20d lab=p2b}
 C {lab_pin.sym} 240 800 0 1 {name=l20b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 220 1000 0 0 {name=MN10 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 1000 0 0 {name=l21g lab=ckb}
-C {lab_pin.sym} 240 970 0 1 {name=l21d lab=p2b}
 C {lab_pin.sym} 240 1030 0 1 {name=l21s lab=c2}
 C {lab_pin.sym} 240 1000 0 1 {name=l21b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 220 1100 0 0 {name=MN11 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 1100 0 0 {name=l22g lab=g1}
-C {lab_pin.sym} 240 1070 0 1 {name=l22d lab=c2}
-C {lab_pin.sym} 240 1130 0 1 {name=l22s lab=vss}
+C {lab_pin.sym} 160 1160 0 0 {name=l22s lab=vss}
 C {lab_pin.sym} 240 1100 0 1 {name=l22b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 440 700 0 0 {name=MP12 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 700 0 0 {name=l23g lab=p2b}
-C {lab_pin.sym} 460 670 0 1 {name=l23s lab=vdd}
-C {lab_pin.sym} 460 730 0 1 {name=l23d lab=p2}
+C {lab_pin.sym} 640 850 1 0 {name=l23d lab=p2}
 C {lab_pin.sym} 460 700 0 1 {name=l23b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 440 1000 0 0 {name=MN12 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1000 0 0 {name=l24g lab=p2b}
-C {lab_pin.sym} 460 970 0 1 {name=l24d lab=p2}
-C {lab_pin.sym} 460 1030 0 1 {name=l24s lab=vss}
 C {lab_pin.sym} 460 1000 0 1 {name=l24b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 700 0 0 {name=MP13 L=1.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 700 0 0 {name=l25g lab=p2}
-C {lab_pin.sym} 900 670 0 1 {name=l25s lab=vdd}
-C {lab_pin.sym} 900 730 0 1 {name=l25d lab=s2}
+C {lab_pin.sym} 970 850 1 0 {name=l25d lab=s2}
 C {lab_pin.sym} 900 700 0 1 {name=l25b lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1000 0 0 {name=MN13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 1000 0 0 {name=l26g lab=p2}
-C {lab_pin.sym} 900 970 0 1 {name=l26d lab=s2}
-C {lab_pin.sym} 900 1030 0 1 {name=l26s lab=vss}
 C {lab_pin.sym} 900 1000 0 1 {name=l26b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 700 0 0 {name=MP14 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 700 0 0 {name=l28g lab=s2}
-C {lab_pin.sym} 1120 670 0 1 {name=l28s lab=vdd}
-C {lab_pin.sym} 1120 730 0 1 {name=l28d lab=p2d}
+C {lab_pin.sym} 1190 850 1 0 {name=l28d lab=p2d}
 C {lab_pin.sym} 1120 700 0 1 {name=l28b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=MN15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 1000 0 0 {name=l29g lab=s2}
-C {lab_pin.sym} 1120 970 0 1 {name=l29d lab=p2d}
-C {lab_pin.sym} 1120 1030 0 1 {name=l29s lab=vss}
 C {lab_pin.sym} 1120 1000 0 1 {name=l29b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 700 0 0 {name=MP15 L=5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1300 700 0 0 {name=l30g lab=p2d}
-C {lab_pin.sym} 1340 670 0 1 {name=l30s lab=vdd}
 C {lab_pin.sym} 1340 730 0 1 {name=l30d lab=gap2}
 C {lab_pin.sym} 1340 700 0 1 {name=l30b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 800 0 0 {name=MP16 L=5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1300 800 0 0 {name=l31g lab=p2d}
-C {lab_pin.sym} 1340 770 0 1 {name=l31s lab=gap2}
-C {lab_pin.sym} 1340 830 0 1 {name=l31d lab=g2}
+C {lab_pin.sym} 1380 850 0 1 {name=l31d lab=g2}
 C {lab_pin.sym} 1340 800 0 1 {name=l31b lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 1000 0 0 {name=MN16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1300 1000 0 0 {name=l32g lab=p2d}
-C {lab_pin.sym} 1340 970 0 1 {name=l32d lab=g2}
-C {lab_pin.sym} 1340 1030 0 1 {name=l32s lab=vss}
 C {lab_pin.sym} 1340 1000 0 1 {name=l32b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP17 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l33g lab=p1d}
