@@ -240,184 +240,276 @@ C {lab_pin.sym} 1340 970 0 1 {name=l32d lab=g2}
 C {lab_pin.sym} 1340 1030 0 1 {name=l32s lab=vss}
 C {lab_pin.sym} 1340 1000 0 1 {name=l32b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP17 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1740 -60 1820 -60 {lab=vdd}
+N 1820 -60 2040 -60 {lab=vdd}
+N 2040 -60 2180 -60 {lab=vdd}
+N 2180 -60 2260 -60 {lab=vdd}
+N 2260 -60 2480 -60 {lab=vdd}
+N 2480 -60 2540 -60 {lab=vdd}
+N 1820 -60 1820 -30 {lab=vdd}
+N 2040 -60 2040 -30 {lab=vdd}
+N 2260 -60 2260 -30 {lab=vdd}
+N 2480 -60 2480 -30 {lab=vdd}
+N 1740 -60 1740 50 {lab=vdd}
+N 1740 50 1820 50 {lab=vdd}
+N 1820 50 1820 70 {lab=vdd}
+N 2180 -60 2180 50 {lab=vdd}
+N 2180 50 2260 50 {lab=vdd}
+N 2260 50 2260 70 {lab=vdd}
+N 1820 460 2040 460 {lab=vss}
+N 2040 460 2260 460 {lab=vss}
+N 2260 460 2480 460 {lab=vss}
+N 2480 460 2540 460 {lab=vss}
+N 1820 430 1820 460 {lab=vss}
+N 2040 330 2040 460 {lab=vss}
+N 2260 430 2260 460 {lab=vss}
+N 2480 330 2480 460 {lab=vss}
+N 1820 30 1920 30 {lab=insb}
+N 1920 30 1920 200 {lab=insb}
+N 1820 130 1820 200 {lab=insb}
+N 1820 200 1820 270 {lab=insb}
+N 1820 200 1870 200 {lab=insb}
+N 1870 200 1920 200 {lab=insb}
+N 1920 200 1960 200 {lab=insb}
+N 1960 0 1960 200 {lab=insb}
+N 1960 200 1960 300 {lab=insb}
+N 1960 0 2000 0 {lab=insb}
+N 1960 300 2000 300 {lab=insb}
+N 1820 330 1820 350 {lab=kins}
+N 1820 350 1820 370 {lab=kins}
+N 2040 30 2040 150 {lab=ins}
+N 2040 150 2040 270 {lab=ins}
+N 2260 30 2360 30 {lab=inx}
+N 2360 30 2360 200 {lab=inx}
+N 2260 130 2260 200 {lab=inx}
+N 2260 200 2260 270 {lab=inx}
+N 2260 200 2310 200 {lab=inx}
+N 2310 200 2360 200 {lab=inx}
+N 2360 200 2400 200 {lab=inx}
+N 2400 0 2400 200 {lab=inx}
+N 2400 200 2400 300 {lab=inx}
+N 2400 0 2440 0 {lab=inx}
+N 2400 300 2440 300 {lab=inx}
+N 2260 330 2260 350 {lab=kinx}
+N 2260 350 2260 370 {lab=kinx}
+N 2480 30 2480 150 {lab=inxb}
+N 2480 150 2480 270 {lab=inxb}
+N 1820 620 2040 620 {lab=vdd}
+N 2040 620 2260 620 {lab=vdd}
+N 2260 620 2360 620 {lab=vdd}
+N 2360 620 2480 620 {lab=vdd}
+N 2480 620 2920 620 {lab=vdd}
+N 2920 620 3020 620 {lab=vdd}
+N 3020 620 3140 620 {lab=vdd}
+N 3140 620 3580 620 {lab=vdd}
+N 3580 620 3620 620 {lab=vdd}
+N 1820 620 1820 670 {lab=vdd}
+N 2040 620 2040 670 {lab=vdd}
+N 2260 620 2260 670 {lab=vdd}
+N 2480 620 2480 670 {lab=vdd}
+N 2920 620 2920 670 {lab=vdd}
+N 3140 620 3140 670 {lab=vdd}
+N 3580 620 3580 670 {lab=vdd}
+N 2360 620 2360 750 {lab=vdd}
+N 2360 750 2360 850 {lab=vdd}
+N 2360 750 2480 750 {lab=vdd}
+N 2480 750 2480 770 {lab=vdd}
+N 2360 850 2480 850 {lab=vdd}
+N 2480 850 2480 870 {lab=vdd}
+N 3020 620 3020 750 {lab=vdd}
+N 3020 750 3020 850 {lab=vdd}
+N 3020 750 3140 750 {lab=vdd}
+N 3140 750 3140 770 {lab=vdd}
+N 3020 850 3140 850 {lab=vdd}
+N 3140 850 3140 870 {lab=vdd}
+N 1820 1260 2260 1260 {lab=vss}
+N 2260 1260 2700 1260 {lab=vss}
+N 2700 1260 2920 1260 {lab=vss}
+N 2920 1260 3360 1260 {lab=vss}
+N 3360 1260 3580 1260 {lab=vss}
+N 3580 1260 3620 1260 {lab=vss}
+N 1820 1130 1820 1260 {lab=vss}
+N 2260 1030 2260 1260 {lab=vss}
+N 2700 1230 2700 1260 {lab=vss}
+N 2920 1030 2920 1260 {lab=vss}
+N 3360 1230 3360 1260 {lab=vss}
+N 3580 1030 3580 1260 {lab=vss}
+N 1820 730 1820 750 {lab=jr1c}
+N 1820 750 1820 770 {lab=jr1c}
+N 1820 830 1820 900 {lab=r1c}
+N 1820 900 1820 970 {lab=r1c}
+N 1820 900 1930 900 {lab=r1c}
+N 1930 900 2040 900 {lab=r1c}
+N 2040 730 2040 900 {lab=r1c}
+N 2040 900 2040 970 {lab=r1c}
+N 2040 900 2180 900 {lab=r1c}
+N 2180 700 2180 900 {lab=r1c}
+N 2180 900 2180 1000 {lab=r1c}
+N 2180 700 2220 700 {lab=r1c}
+N 2180 1000 2220 1000 {lab=r1c}
+N 1820 1030 1820 1050 {lab=kr1c}
+N 1820 1050 1820 1070 {lab=kr1c}
+N 1820 1050 1930 1050 {lab=kr1c}
+N 1930 1050 2040 1050 {lab=kr1c}
+N 2040 1030 2040 1050 {lab=kr1c}
+N 2260 730 2260 850 {lab=r1cb}
+N 2260 850 2260 970 {lab=r1cb}
+N 2480 730 2580 730 {lab=r1hb}
+N 2480 830 2580 830 {lab=r1hb}
+N 2480 930 2580 930 {lab=r1hb}
+N 2580 730 2580 830 {lab=r1hb}
+N 2580 830 2580 930 {lab=r1hb}
+N 2580 930 2580 950 {lab=r1hb}
+N 2580 950 2700 950 {lab=r1hb}
+N 2700 950 2700 970 {lab=r1hb}
+N 2700 950 2840 950 {lab=r1hb}
+N 2840 700 2840 950 {lab=r1hb}
+N 2840 950 2840 1000 {lab=r1hb}
+N 2840 700 2880 700 {lab=r1hb}
+N 2840 1000 2880 1000 {lab=r1hb}
+N 2700 1030 2700 1050 {lab=ar1h}
+N 2700 1050 2700 1070 {lab=ar1h}
+N 2700 1130 2700 1150 {lab=br1h}
+N 2700 1150 2700 1170 {lab=br1h}
+N 2920 730 2920 850 {lab=r1h}
+N 2920 850 2920 970 {lab=r1h}
+N 3140 730 3240 730 {lab=r1lb}
+N 3140 830 3240 830 {lab=r1lb}
+N 3140 930 3240 930 {lab=r1lb}
+N 3240 730 3240 830 {lab=r1lb}
+N 3240 830 3240 930 {lab=r1lb}
+N 3240 930 3240 950 {lab=r1lb}
+N 3240 950 3360 950 {lab=r1lb}
+N 3360 950 3360 970 {lab=r1lb}
+N 3360 950 3500 950 {lab=r1lb}
+N 3500 700 3500 950 {lab=r1lb}
+N 3500 950 3500 1000 {lab=r1lb}
+N 3500 700 3540 700 {lab=r1lb}
+N 3500 1000 3540 1000 {lab=r1lb}
+N 3360 1030 3360 1050 {lab=ar1l}
+N 3360 1050 3360 1070 {lab=ar1l}
+N 3360 1130 3360 1150 {lab=br1l}
+N 3360 1150 3360 1170 {lab=br1l}
+N 3580 730 3580 850 {lab=r1l}
+N 3580 850 3580 970 {lab=r1l}
 C {lab_pin.sym} 1780 0 0 0 {name=l33g lab=p1d}
-C {lab_pin.sym} 1820 -30 0 1 {name=l33s lab=vdd}
-C {lab_pin.sym} 1820 30 0 1 {name=l33d lab=insb}
+C {lab_pin.sym} 2540 -60 0 1 {name=l33s lab=vdd}
+C {lab_pin.sym} 1870 200 3 0 {name=l33d lab=insb}
 C {lab_pin.sym} 1820 0 0 1 {name=l33b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=MP18 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 100 0 0 {name=l34g lab=inen}
-C {lab_pin.sym} 1820 70 0 1 {name=l34s lab=vdd}
-C {lab_pin.sym} 1820 130 0 1 {name=l34d lab=insb}
 C {lab_pin.sym} 1820 100 0 1 {name=l34b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MN17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 300 0 0 {name=l35g lab=p1d}
-C {lab_pin.sym} 1820 270 0 1 {name=l35d lab=insb}
-C {lab_pin.sym} 1820 330 0 1 {name=l35s lab=kins}
+C {lab_pin.sym} 1820 350 0 1 {name=l35s lab=kins}
 C {lab_pin.sym} 1820 300 0 1 {name=l35b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MN18 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 400 0 0 {name=l36g lab=inen}
-C {lab_pin.sym} 1820 370 0 1 {name=l36d lab=kins}
-C {lab_pin.sym} 1820 430 0 1 {name=l36s lab=vss}
+C {lab_pin.sym} 2540 460 0 1 {name=l36s lab=vss}
 C {lab_pin.sym} 1820 400 0 1 {name=l36b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 0 0 0 {name=MP19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2000 0 0 0 {name=l37g lab=insb}
-C {lab_pin.sym} 2040 -30 0 1 {name=l37s lab=vdd}
-C {lab_pin.sym} 2040 30 0 1 {name=l37d lab=ins}
+C {lab_pin.sym} 2040 150 0 1 {name=l37d lab=ins}
 C {lab_pin.sym} 2040 0 0 1 {name=l37b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 300 0 0 {name=MN19 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2000 300 0 0 {name=l38g lab=insb}
-C {lab_pin.sym} 2040 270 0 1 {name=l38d lab=ins}
-C {lab_pin.sym} 2040 330 0 1 {name=l38s lab=vss}
 C {lab_pin.sym} 2040 300 0 1 {name=l38b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=MP20 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 0 0 0 {name=l39g lab=s2}
-C {lab_pin.sym} 2260 -30 0 1 {name=l39s lab=vdd}
-C {lab_pin.sym} 2260 30 0 1 {name=l39d lab=inx}
+C {lab_pin.sym} 2310 200 3 0 {name=l39d lab=inx}
 C {lab_pin.sym} 2260 0 0 1 {name=l39b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 100 0 0 {name=MP21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 100 0 0 {name=l40g lab=inen}
-C {lab_pin.sym} 2260 70 0 1 {name=l40s lab=vdd}
-C {lab_pin.sym} 2260 130 0 1 {name=l40d lab=inx}
 C {lab_pin.sym} 2260 100 0 1 {name=l40b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 300 0 0 {name=MN20 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 300 0 0 {name=l41g lab=s2}
-C {lab_pin.sym} 2260 270 0 1 {name=l41d lab=inx}
-C {lab_pin.sym} 2260 330 0 1 {name=l41s lab=kinx}
+C {lab_pin.sym} 2260 350 0 1 {name=l41s lab=kinx}
 C {lab_pin.sym} 2260 300 0 1 {name=l41b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 400 0 0 {name=MN21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 400 0 0 {name=l42g lab=inen}
-C {lab_pin.sym} 2260 370 0 1 {name=l42d lab=kinx}
-C {lab_pin.sym} 2260 430 0 1 {name=l42s lab=vss}
 C {lab_pin.sym} 2260 400 0 1 {name=l42b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2460 0 0 0 {name=MP22 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2440 0 0 0 {name=l43g lab=inx}
-C {lab_pin.sym} 2480 -30 0 1 {name=l43s lab=vdd}
-C {lab_pin.sym} 2480 30 0 1 {name=l43d lab=inxb}
+C {lab_pin.sym} 2480 150 0 1 {name=l43d lab=inxb}
 C {lab_pin.sym} 2480 0 0 1 {name=l43b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2460 300 0 0 {name=MN22 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2440 300 0 0 {name=l44g lab=inx}
-C {lab_pin.sym} 2480 270 0 1 {name=l44d lab=inxb}
-C {lab_pin.sym} 2480 330 0 1 {name=l44s lab=vss}
 C {lab_pin.sym} 2480 300 0 1 {name=l44b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=MP23 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 700 0 0 {name=l45g lab=dac1en}
-C {lab_pin.sym} 1820 670 0 1 {name=l45s lab=vdd}
-C {lab_pin.sym} 1820 730 0 1 {name=l45d lab=jr1c}
+C {lab_pin.sym} 3620 620 0 1 {name=l45s lab=vdd}
+C {lab_pin.sym} 1820 750 0 1 {name=l45d lab=jr1c}
 C {lab_pin.sym} 1820 700 0 1 {name=l45b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=MP24 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 800 0 0 {name=l46g lab=s2}
-C {lab_pin.sym} 1820 770 0 1 {name=l46s lab=jr1c}
-C {lab_pin.sym} 1820 830 0 1 {name=l46d lab=r1c}
+C {lab_pin.sym} 1930 900 3 0 {name=l46d lab=r1c}
 C {lab_pin.sym} 1820 800 0 1 {name=l46b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 700 0 0 {name=MP25 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2000 700 0 0 {name=l47g lab=s1}
-C {lab_pin.sym} 2040 670 0 1 {name=l47s lab=vdd}
-C {lab_pin.sym} 2040 730 0 1 {name=l47d lab=r1c}
 C {lab_pin.sym} 2040 700 0 1 {name=l47b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MN23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1000 0 0 {name=l48g lab=s2}
-C {lab_pin.sym} 1820 970 0 1 {name=l48d lab=r1c}
-C {lab_pin.sym} 1820 1030 0 1 {name=l48s lab=kr1c}
+C {lab_pin.sym} 1930 1050 3 0 {name=l48s lab=kr1c}
 C {lab_pin.sym} 1820 1000 0 1 {name=l48b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 1000 0 0 {name=MN24 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2000 1000 0 0 {name=l49g lab=dac1en}
-C {lab_pin.sym} 2040 970 0 1 {name=l49d lab=r1c}
-C {lab_pin.sym} 2040 1030 0 1 {name=l49s lab=kr1c}
 C {lab_pin.sym} 2040 1000 0 1 {name=l49b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=MN25 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1100 0 0 {name=l50g lab=s1}
-C {lab_pin.sym} 1820 1070 0 1 {name=l50d lab=kr1c}
-C {lab_pin.sym} 1820 1130 0 1 {name=l50s lab=vss}
+C {lab_pin.sym} 3620 1260 0 1 {name=l50s lab=vss}
 C {lab_pin.sym} 1820 1100 0 1 {name=l50b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 700 0 0 {name=MP26 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 700 0 0 {name=l51g lab=r1c}
-C {lab_pin.sym} 2260 670 0 1 {name=l51s lab=vdd}
-C {lab_pin.sym} 2260 730 0 1 {name=l51d lab=r1cb}
+C {lab_pin.sym} 2260 850 0 1 {name=l51d lab=r1cb}
 C {lab_pin.sym} 2260 700 0 1 {name=l51b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 1000 0 0 {name=MN26 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 1000 0 0 {name=l52g lab=r1c}
-C {lab_pin.sym} 2260 970 0 1 {name=l52d lab=r1cb}
-C {lab_pin.sym} 2260 1030 0 1 {name=l52s lab=vss}
 C {lab_pin.sym} 2260 1000 0 1 {name=l52b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2460 700 0 0 {name=MP27 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2440 700 0 0 {name=l53g lab=p2d}
-C {lab_pin.sym} 2480 670 0 1 {name=l53s lab=vdd}
-C {lab_pin.sym} 2480 730 0 1 {name=l53d lab=r1hb}
+C {lab_pin.sym} 2580 730 0 1 {name=l53d lab=r1hb}
 C {lab_pin.sym} 2480 700 0 1 {name=l53b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2460 800 0 0 {name=MP28 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2440 800 0 0 {name=l54g lab=dac1en}
-C {lab_pin.sym} 2480 770 0 1 {name=l54s lab=vdd}
-C {lab_pin.sym} 2480 830 0 1 {name=l54d lab=r1hb}
 C {lab_pin.sym} 2480 800 0 1 {name=l54b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2460 900 0 0 {name=MP29 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2440 900 0 0 {name=l55g lab=d}
-C {lab_pin.sym} 2480 870 0 1 {name=l55s lab=vdd}
-C {lab_pin.sym} 2480 930 0 1 {name=l55d lab=r1hb}
 C {lab_pin.sym} 2480 900 0 1 {name=l55b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2680 1000 0 0 {name=MN27 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2660 1000 0 0 {name=l56g lab=p2d}
-C {lab_pin.sym} 2700 970 0 1 {name=l56d lab=r1hb}
-C {lab_pin.sym} 2700 1030 0 1 {name=l56s lab=ar1h}
+C {lab_pin.sym} 2700 1050 0 1 {name=l56s lab=ar1h}
 C {lab_pin.sym} 2700 1000 0 1 {name=l56b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2680 1100 0 0 {name=MN28 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2660 1100 0 0 {name=l57g lab=dac1en}
-C {lab_pin.sym} 2700 1070 0 1 {name=l57d lab=ar1h}
-C {lab_pin.sym} 2700 1130 0 1 {name=l57s lab=br1h}
+C {lab_pin.sym} 2700 1150 0 1 {name=l57s lab=br1h}
 C {lab_pin.sym} 2700 1100 0 1 {name=l57b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2680 1200 0 0 {name=MN29 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2660 1200 0 0 {name=l58g lab=d}
-C {lab_pin.sym} 2700 1170 0 1 {name=l58d lab=br1h}
-C {lab_pin.sym} 2700 1230 0 1 {name=l58s lab=vss}
 C {lab_pin.sym} 2700 1200 0 1 {name=l58b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 700 0 0 {name=MP30 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2880 700 0 0 {name=l59g lab=r1hb}
-C {lab_pin.sym} 2920 670 0 1 {name=l59s lab=vdd}
-C {lab_pin.sym} 2920 730 0 1 {name=l59d lab=r1h}
+C {lab_pin.sym} 2920 850 0 1 {name=l59d lab=r1h}
 C {lab_pin.sym} 2920 700 0 1 {name=l59b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 1000 0 0 {name=MN30 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2880 1000 0 0 {name=l60g lab=r1hb}
-C {lab_pin.sym} 2920 970 0 1 {name=l60d lab=r1h}
-C {lab_pin.sym} 2920 1030 0 1 {name=l60s lab=vss}
 C {lab_pin.sym} 2920 1000 0 1 {name=l60b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3120 700 0 0 {name=MP31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 700 0 0 {name=l61g lab=p2d}
-C {lab_pin.sym} 3140 670 0 1 {name=l61s lab=vdd}
-C {lab_pin.sym} 3140 730 0 1 {name=l61d lab=r1lb}
+C {lab_pin.sym} 3240 730 0 1 {name=l61d lab=r1lb}
 C {lab_pin.sym} 3140 700 0 1 {name=l61b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3120 800 0 0 {name=MP32 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 800 0 0 {name=l62g lab=dac1en}
-C {lab_pin.sym} 3140 770 0 1 {name=l62s lab=vdd}
-C {lab_pin.sym} 3140 830 0 1 {name=l62d lab=r1lb}
 C {lab_pin.sym} 3140 800 0 1 {name=l62b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3120 900 0 0 {name=MP33 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 900 0 0 {name=l63g lab=db}
-C {lab_pin.sym} 3140 870 0 1 {name=l63s lab=vdd}
-C {lab_pin.sym} 3140 930 0 1 {name=l63d lab=r1lb}
 C {lab_pin.sym} 3140 900 0 1 {name=l63b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 1000 0 0 {name=MN31 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 1000 0 0 {name=l64g lab=p2d}
-C {lab_pin.sym} 3360 970 0 1 {name=l64d lab=r1lb}
-C {lab_pin.sym} 3360 1030 0 1 {name=l64s lab=ar1l}
+C {lab_pin.sym} 3360 1050 0 1 {name=l64s lab=ar1l}
 C {lab_pin.sym} 3360 1000 0 1 {name=l64b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 1100 0 0 {name=MN32 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 1100 0 0 {name=l65g lab=dac1en}
-C {lab_pin.sym} 3360 1070 0 1 {name=l65d lab=ar1l}
-C {lab_pin.sym} 3360 1130 0 1 {name=l65s lab=br1l}
+C {lab_pin.sym} 3360 1150 0 1 {name=l65s lab=br1l}
 C {lab_pin.sym} 3360 1100 0 1 {name=l65b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 1200 0 0 {name=MN33 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 1200 0 0 {name=l66g lab=db}
-C {lab_pin.sym} 3360 1170 0 1 {name=l66d lab=br1l}
-C {lab_pin.sym} 3360 1230 0 1 {name=l66s lab=vss}
 C {lab_pin.sym} 3360 1200 0 1 {name=l66b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3560 700 0 0 {name=MP34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3540 700 0 0 {name=l67g lab=r1lb}
-C {lab_pin.sym} 3580 670 0 1 {name=l67s lab=vdd}
-C {lab_pin.sym} 3580 730 0 1 {name=l67d lab=r1l}
+C {lab_pin.sym} 3580 850 0 1 {name=l67d lab=r1l}
 C {lab_pin.sym} 3580 700 0 1 {name=l67b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3560 1000 0 0 {name=MN34 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3540 1000 0 0 {name=l68g lab=r1lb}
-C {lab_pin.sym} 3580 970 0 1 {name=l68d lab=r1l}
-C {lab_pin.sym} 3580 1030 0 1 {name=l68s lab=vss}
 C {lab_pin.sym} 3580 1000 0 1 {name=l68b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=MP35 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1400 0 0 {name=l69g lab=dac2en}
