@@ -420,182 +420,274 @@ C {lab_pin.sym} 3580 970 0 1 {name=l68d lab=r1l}
 C {lab_pin.sym} 3580 1030 0 1 {name=l68s lab=vss}
 C {lab_pin.sym} 3580 1000 0 1 {name=l68b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=MP35 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1760 1340 1820 1340 {lab=vdd}
+N 1820 1340 2040 1340 {lab=vdd}
+N 2040 1340 2260 1340 {lab=vdd}
+N 2260 1340 2480 1340 {lab=vdd}
+N 2480 1340 2920 1340 {lab=vdd}
+N 2920 1340 3140 1340 {lab=vdd}
+N 3140 1340 3240 1340 {lab=vdd}
+N 3240 1340 3580 1340 {lab=vdd}
+N 3580 1340 3800 1340 {lab=vdd}
+N 3800 1340 3900 1340 {lab=vdd}
+N 3900 1340 4240 1340 {lab=vdd}
+N 1820 1340 1820 1370 {lab=vdd}
+N 2040 1340 2040 1370 {lab=vdd}
+N 2260 1340 2260 1370 {lab=vdd}
+N 2480 1340 2480 1370 {lab=vdd}
+N 2920 1340 2920 1370 {lab=vdd}
+N 3140 1340 3140 1370 {lab=vdd}
+N 3240 1340 3240 1470 {lab=vdd}
+N 3240 1470 3240 1570 {lab=vdd}
+N 3140 1470 3240 1470 {lab=vdd}
+N 3140 1570 3240 1570 {lab=vdd}
+N 3580 1340 3580 1370 {lab=vdd}
+N 3800 1340 3800 1370 {lab=vdd}
+N 3900 1340 3900 1470 {lab=vdd}
+N 3900 1470 3900 1570 {lab=vdd}
+N 3800 1470 3900 1470 {lab=vdd}
+N 3800 1570 3900 1570 {lab=vdd}
+N 4240 1340 4240 1370 {lab=vdd}
+N 1760 1960 1820 1960 {lab=vss}
+N 1820 1960 2260 1960 {lab=vss}
+N 2260 1960 2480 1960 {lab=vss}
+N 2480 1960 2920 1960 {lab=vss}
+N 2920 1960 3360 1960 {lab=vss}
+N 3360 1960 3580 1960 {lab=vss}
+N 3580 1960 4020 1960 {lab=vss}
+N 4020 1960 4240 1960 {lab=vss}
+N 1820 1830 1820 1960 {lab=vss}
+N 2260 1730 2260 1960 {lab=vss}
+N 2480 1730 2480 1960 {lab=vss}
+N 2920 1730 2920 1960 {lab=vss}
+N 3360 1930 3360 1960 {lab=vss}
+N 3580 1730 3580 1960 {lab=vss}
+N 4020 1930 4020 1960 {lab=vss}
+N 4240 1730 4240 1960 {lab=vss}
+N 1820 1430 1820 1450 {lab=jr2c}
+N 1820 1450 1820 1470 {lab=jr2c}
+N 1820 1530 1820 1600 {lab=r2c}
+N 1820 1600 1820 1670 {lab=r2c}
+N 1820 1600 2040 1600 {lab=r2c}
+N 2040 1430 2040 1550 {lab=r2c}
+N 2040 1550 2040 1600 {lab=r2c}
+N 2040 1600 2040 1670 {lab=r2c}
+N 2040 1550 2110 1550 {lab=r2c}
+N 2110 1550 2180 1550 {lab=r2c}
+N 2180 1400 2180 1550 {lab=r2c}
+N 2180 1550 2180 1700 {lab=r2c}
+N 2180 1400 2220 1400 {lab=r2c}
+N 2180 1700 2220 1700 {lab=r2c}
+N 1820 1730 1820 1750 {lab=kr2c}
+N 1820 1750 1820 1770 {lab=kr2c}
+N 1820 1750 1930 1750 {lab=kr2c}
+N 1930 1750 2040 1750 {lab=kr2c}
+N 2040 1730 2040 1750 {lab=kr2c}
+N 2260 1430 2260 1550 {lab=r2cb}
+N 2260 1550 2260 1670 {lab=r2cb}
+N 2260 1550 2340 1550 {lab=r2cb}
+N 2480 1430 2480 1550 {lab=fixb}
+N 2480 1550 2480 1670 {lab=fixb}
+N 2480 1550 2520 1550 {lab=fixb}
+N 2520 1550 2570 1550 {lab=fixb}
+N 2570 1400 2570 1550 {lab=fixb}
+N 2570 1550 2570 1800 {lab=fixb}
+N 2570 1400 2660 1400 {lab=fixb}
+N 2570 1800 2660 1800 {lab=fixb}
+N 2700 1430 2840 1430 {lab=sel}
+N 2700 1530 2840 1530 {lab=sel}
+N 2700 1670 2840 1670 {lab=sel}
+N 2700 1770 2840 1770 {lab=sel}
+N 2840 1400 2840 1430 {lab=sel}
+N 2840 1430 2840 1530 {lab=sel}
+N 2840 1530 2840 1600 {lab=sel}
+N 2840 1600 2840 1670 {lab=sel}
+N 2840 1670 2840 1700 {lab=sel}
+N 2840 1700 2840 1770 {lab=sel}
+N 2840 1400 2880 1400 {lab=sel}
+N 2840 1700 2880 1700 {lab=sel}
+N 2920 1430 2920 1550 {lab=selb}
+N 2920 1550 2920 1670 {lab=selb}
+N 2920 1550 3000 1550 {lab=selb}
+N 3140 1430 3360 1430 {lab=r2hb}
+N 3140 1530 3360 1530 {lab=r2hb}
+N 3140 1630 3360 1630 {lab=r2hb}
+N 3360 1430 3360 1530 {lab=r2hb}
+N 3360 1530 3360 1630 {lab=r2hb}
+N 3360 1630 3360 1650 {lab=r2hb}
+N 3360 1650 3360 1670 {lab=r2hb}
+N 3360 1650 3430 1650 {lab=r2hb}
+N 3430 1650 3500 1650 {lab=r2hb}
+N 3500 1400 3500 1650 {lab=r2hb}
+N 3500 1650 3500 1700 {lab=r2hb}
+N 3500 1400 3540 1400 {lab=r2hb}
+N 3500 1700 3540 1700 {lab=r2hb}
+N 3360 1730 3360 1750 {lab=ar2h}
+N 3360 1750 3360 1770 {lab=ar2h}
+N 3360 1830 3360 1850 {lab=br2h}
+N 3360 1850 3360 1870 {lab=br2h}
+N 3580 1430 3580 1550 {lab=r2h}
+N 3580 1550 3580 1670 {lab=r2h}
+N 3580 1550 3660 1550 {lab=r2h}
+N 3800 1430 4020 1430 {lab=r2lb}
+N 3800 1530 4020 1530 {lab=r2lb}
+N 3800 1630 4020 1630 {lab=r2lb}
+N 4020 1430 4020 1530 {lab=r2lb}
+N 4020 1530 4020 1630 {lab=r2lb}
+N 4020 1630 4020 1650 {lab=r2lb}
+N 4020 1650 4020 1670 {lab=r2lb}
+N 4020 1650 4090 1650 {lab=r2lb}
+N 4090 1650 4160 1650 {lab=r2lb}
+N 4160 1400 4160 1650 {lab=r2lb}
+N 4160 1650 4160 1700 {lab=r2lb}
+N 4160 1400 4200 1400 {lab=r2lb}
+N 4160 1700 4200 1700 {lab=r2lb}
+N 4020 1730 4020 1750 {lab=ar2l}
+N 4020 1750 4020 1770 {lab=ar2l}
+N 4020 1830 4020 1850 {lab=br2l}
+N 4020 1850 4020 1870 {lab=br2l}
+N 4240 1430 4240 1550 {lab=r2l}
+N 4240 1550 4240 1670 {lab=r2l}
+N 4240 1550 4300 1550 {lab=r2l}
+N 1780 2060 1820 2060 {lab=vdd}
+N 1820 2060 2040 2060 {lab=vdd}
+N 1820 2060 1820 2070 {lab=vdd}
+N 2040 2060 2040 2070 {lab=vdd}
+N 1780 2460 1820 2460 {lab=vss}
+N 1820 2460 2040 2460 {lab=vss}
+N 1820 2430 1820 2460 {lab=vss}
+N 2040 2430 2040 2460 {lab=vss}
+N 1760 2100 1760 2250 {lab=rst}
+N 1760 2250 1760 2400 {lab=rst}
+N 1760 2100 1780 2100 {lab=rst}
+N 1760 2400 1780 2400 {lab=rst}
+N 1820 2130 1820 2250 {lab=rswb}
+N 1820 2250 1820 2370 {lab=rswb}
+N 1820 2250 1890 2250 {lab=rswb}
+N 1890 2250 1960 2250 {lab=rswb}
+N 1960 2100 1960 2250 {lab=rswb}
+N 1960 2250 1960 2400 {lab=rswb}
+N 1960 2100 2000 2100 {lab=rswb}
+N 1960 2400 2000 2400 {lab=rswb}
+N 2040 2130 2040 2250 {lab=rsw}
+N 2040 2250 2040 2370 {lab=rsw}
+N 2040 2250 2100 2250 {lab=rsw}
 C {lab_pin.sym} 1780 1400 0 0 {name=l69g lab=dac2en}
-C {lab_pin.sym} 1820 1370 0 1 {name=l69s lab=vdd}
-C {lab_pin.sym} 1820 1430 0 1 {name=l69d lab=jr2c}
+C {lab_pin.sym} 1760 1340 0 0 {name=l69s lab=vdd}
+C {lab_pin.sym} 1820 1450 0 1 {name=l69d lab=jr2c}
 C {lab_pin.sym} 1820 1400 0 1 {name=l69b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=MP36 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1500 0 0 {name=l70g lab=s2}
-C {lab_pin.sym} 1820 1470 0 1 {name=l70s lab=jr2c}
-C {lab_pin.sym} 1820 1530 0 1 {name=l70d lab=r2c}
+C {lab_pin.sym} 2110 1550 1 0 {name=l70d lab=r2c}
 C {lab_pin.sym} 1820 1500 0 1 {name=l70b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 1400 0 0 {name=MP37 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2000 1400 0 0 {name=l71g lab=s1}
-C {lab_pin.sym} 2040 1370 0 1 {name=l71s lab=vdd}
-C {lab_pin.sym} 2040 1430 0 1 {name=l71d lab=r2c}
 C {lab_pin.sym} 2040 1400 0 1 {name=l71b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1700 0 0 {name=MN35 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1700 0 0 {name=l72g lab=s2}
-C {lab_pin.sym} 1820 1670 0 1 {name=l72d lab=r2c}
-C {lab_pin.sym} 1820 1730 0 1 {name=l72s lab=kr2c}
+C {lab_pin.sym} 1930 1750 3 0 {name=l72s lab=kr2c}
 C {lab_pin.sym} 1820 1700 0 1 {name=l72b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 1700 0 0 {name=MN36 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2000 1700 0 0 {name=l73g lab=dac2en}
-C {lab_pin.sym} 2040 1670 0 1 {name=l73d lab=r2c}
-C {lab_pin.sym} 2040 1730 0 1 {name=l73s lab=kr2c}
 C {lab_pin.sym} 2040 1700 0 1 {name=l73b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1800 0 0 {name=MN37 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1800 0 0 {name=l74g lab=s1}
-C {lab_pin.sym} 1820 1770 0 1 {name=l74d lab=kr2c}
-C {lab_pin.sym} 1820 1830 0 1 {name=l74s lab=vss}
+C {lab_pin.sym} 1760 1960 0 0 {name=l74s lab=vss}
 C {lab_pin.sym} 1820 1800 0 1 {name=l74b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 1400 0 0 {name=MP38 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 1400 0 0 {name=l75g lab=r2c}
-C {lab_pin.sym} 2260 1370 0 1 {name=l75s lab=vdd}
-C {lab_pin.sym} 2260 1430 0 1 {name=l75d lab=r2cb}
+C {lab_pin.sym} 2340 1550 0 1 {name=l75d lab=r2cb}
 C {lab_pin.sym} 2260 1400 0 1 {name=l75b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 1700 0 0 {name=MN38 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 1700 0 0 {name=l76g lab=r2c}
-C {lab_pin.sym} 2260 1670 0 1 {name=l76d lab=r2cb}
-C {lab_pin.sym} 2260 1730 0 1 {name=l76s lab=vss}
 C {lab_pin.sym} 2260 1700 0 1 {name=l76b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2460 1400 0 0 {name=MP39 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2440 1400 0 0 {name=l77g lab=dac2fix}
-C {lab_pin.sym} 2480 1370 0 1 {name=l77s lab=vdd}
-C {lab_pin.sym} 2480 1430 0 1 {name=l77d lab=fixb}
+C {lab_pin.sym} 2520 1550 1 0 {name=l77d lab=fixb}
 C {lab_pin.sym} 2480 1400 0 1 {name=l77b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2460 1700 0 0 {name=MN39 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2440 1700 0 0 {name=l78g lab=dac2fix}
-C {lab_pin.sym} 2480 1670 0 1 {name=l78d lab=fixb}
-C {lab_pin.sym} 2480 1730 0 1 {name=l78s lab=vss}
 C {lab_pin.sym} 2480 1700 0 1 {name=l78b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 1400 0 0 {name=MP40 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2660 1400 0 0 {name=l79g lab=fixb}
 C {lab_pin.sym} 2700 1370 0 1 {name=l79s lab=dac2pol}
-C {lab_pin.sym} 2700 1430 0 1 {name=l79d lab=sel}
+C {lab_pin.sym} 2840 1600 0 1 {name=l79d lab=sel}
 C {lab_pin.sym} 2700 1400 0 1 {name=l79b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 1500 0 0 {name=MP41 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2660 1500 0 0 {name=l80g lab=dac2fix}
 C {lab_pin.sym} 2700 1470 0 1 {name=l80s lab=d}
-C {lab_pin.sym} 2700 1530 0 1 {name=l80d lab=sel}
 C {lab_pin.sym} 2700 1500 0 1 {name=l80b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2680 1700 0 0 {name=MN40 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2660 1700 0 0 {name=l81g lab=dac2fix}
-C {lab_pin.sym} 2700 1670 0 1 {name=l81d lab=sel}
 C {lab_pin.sym} 2700 1730 0 1 {name=l81s lab=dac2pol}
 C {lab_pin.sym} 2700 1700 0 1 {name=l81b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2680 1800 0 0 {name=MN41 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2660 1800 0 0 {name=l82g lab=fixb}
-C {lab_pin.sym} 2700 1770 0 1 {name=l82d lab=sel}
 C {lab_pin.sym} 2700 1830 0 1 {name=l82s lab=d}
 C {lab_pin.sym} 2700 1800 0 1 {name=l82b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 1400 0 0 {name=MP42 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2880 1400 0 0 {name=l83g lab=sel}
-C {lab_pin.sym} 2920 1370 0 1 {name=l83s lab=vdd}
-C {lab_pin.sym} 2920 1430 0 1 {name=l83d lab=selb}
+C {lab_pin.sym} 3000 1550 0 1 {name=l83d lab=selb}
 C {lab_pin.sym} 2920 1400 0 1 {name=l83b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 1700 0 0 {name=MN42 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2880 1700 0 0 {name=l84g lab=sel}
-C {lab_pin.sym} 2920 1670 0 1 {name=l84d lab=selb}
-C {lab_pin.sym} 2920 1730 0 1 {name=l84s lab=vss}
 C {lab_pin.sym} 2920 1700 0 1 {name=l84b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3120 1400 0 0 {name=MP43 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 1400 0 0 {name=l85g lab=p2d}
-C {lab_pin.sym} 3140 1370 0 1 {name=l85s lab=vdd}
-C {lab_pin.sym} 3140 1430 0 1 {name=l85d lab=r2hb}
+C {lab_pin.sym} 3430 1650 1 0 {name=l85d lab=r2hb}
 C {lab_pin.sym} 3140 1400 0 1 {name=l85b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3120 1500 0 0 {name=MP44 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 1500 0 0 {name=l86g lab=dac2en}
-C {lab_pin.sym} 3140 1470 0 1 {name=l86s lab=vdd}
-C {lab_pin.sym} 3140 1530 0 1 {name=l86d lab=r2hb}
 C {lab_pin.sym} 3140 1500 0 1 {name=l86b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3120 1600 0 0 {name=MP45 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 1600 0 0 {name=l87g lab=sel}
-C {lab_pin.sym} 3140 1570 0 1 {name=l87s lab=vdd}
-C {lab_pin.sym} 3140 1630 0 1 {name=l87d lab=r2hb}
 C {lab_pin.sym} 3140 1600 0 1 {name=l87b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 1700 0 0 {name=MN43 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 1700 0 0 {name=l88g lab=p2d}
-C {lab_pin.sym} 3360 1670 0 1 {name=l88d lab=r2hb}
-C {lab_pin.sym} 3360 1730 0 1 {name=l88s lab=ar2h}
+C {lab_pin.sym} 3360 1750 0 1 {name=l88s lab=ar2h}
 C {lab_pin.sym} 3360 1700 0 1 {name=l88b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 1800 0 0 {name=MN44 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 1800 0 0 {name=l89g lab=dac2en}
-C {lab_pin.sym} 3360 1770 0 1 {name=l89d lab=ar2h}
-C {lab_pin.sym} 3360 1830 0 1 {name=l89s lab=br2h}
+C {lab_pin.sym} 3360 1850 0 1 {name=l89s lab=br2h}
 C {lab_pin.sym} 3360 1800 0 1 {name=l89b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 1900 0 0 {name=MN45 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 1900 0 0 {name=l90g lab=sel}
-C {lab_pin.sym} 3360 1870 0 1 {name=l90d lab=br2h}
-C {lab_pin.sym} 3360 1930 0 1 {name=l90s lab=vss}
 C {lab_pin.sym} 3360 1900 0 1 {name=l90b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3560 1400 0 0 {name=MP46 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3540 1400 0 0 {name=l91g lab=r2hb}
-C {lab_pin.sym} 3580 1370 0 1 {name=l91s lab=vdd}
-C {lab_pin.sym} 3580 1430 0 1 {name=l91d lab=r2h}
+C {lab_pin.sym} 3660 1550 0 1 {name=l91d lab=r2h}
 C {lab_pin.sym} 3580 1400 0 1 {name=l91b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3560 1700 0 0 {name=MN46 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3540 1700 0 0 {name=l92g lab=r2hb}
-C {lab_pin.sym} 3580 1670 0 1 {name=l92d lab=r2h}
-C {lab_pin.sym} 3580 1730 0 1 {name=l92s lab=vss}
 C {lab_pin.sym} 3580 1700 0 1 {name=l92b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3780 1400 0 0 {name=MP47 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3760 1400 0 0 {name=l93g lab=p2d}
-C {lab_pin.sym} 3800 1370 0 1 {name=l93s lab=vdd}
-C {lab_pin.sym} 3800 1430 0 1 {name=l93d lab=r2lb}
+C {lab_pin.sym} 4090 1650 1 0 {name=l93d lab=r2lb}
 C {lab_pin.sym} 3800 1400 0 1 {name=l93b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3780 1500 0 0 {name=MP48 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3760 1500 0 0 {name=l94g lab=dac2en}
-C {lab_pin.sym} 3800 1470 0 1 {name=l94s lab=vdd}
-C {lab_pin.sym} 3800 1530 0 1 {name=l94d lab=r2lb}
 C {lab_pin.sym} 3800 1500 0 1 {name=l94b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3780 1600 0 0 {name=MP49 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3760 1600 0 0 {name=l95g lab=selb}
-C {lab_pin.sym} 3800 1570 0 1 {name=l95s lab=vdd}
-C {lab_pin.sym} 3800 1630 0 1 {name=l95d lab=r2lb}
 C {lab_pin.sym} 3800 1600 0 1 {name=l95b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1700 0 0 {name=MN47 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 1700 0 0 {name=l96g lab=p2d}
-C {lab_pin.sym} 4020 1670 0 1 {name=l96d lab=r2lb}
-C {lab_pin.sym} 4020 1730 0 1 {name=l96s lab=ar2l}
+C {lab_pin.sym} 4020 1750 0 1 {name=l96s lab=ar2l}
 C {lab_pin.sym} 4020 1700 0 1 {name=l96b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1800 0 0 {name=MN48 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 1800 0 0 {name=l97g lab=dac2en}
-C {lab_pin.sym} 4020 1770 0 1 {name=l97d lab=ar2l}
-C {lab_pin.sym} 4020 1830 0 1 {name=l97s lab=br2l}
+C {lab_pin.sym} 4020 1850 0 1 {name=l97s lab=br2l}
 C {lab_pin.sym} 4020 1800 0 1 {name=l97b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1900 0 0 {name=MN49 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 1900 0 0 {name=l98g lab=selb}
-C {lab_pin.sym} 4020 1870 0 1 {name=l98d lab=br2l}
-C {lab_pin.sym} 4020 1930 0 1 {name=l98s lab=vss}
 C {lab_pin.sym} 4020 1900 0 1 {name=l98b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4220 1400 0 0 {name=MP50 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4200 1400 0 0 {name=l99g lab=r2lb}
-C {lab_pin.sym} 4240 1370 0 1 {name=l99s lab=vdd}
-C {lab_pin.sym} 4240 1430 0 1 {name=l99d lab=r2l}
+C {lab_pin.sym} 4300 1550 0 1 {name=l99d lab=r2l}
 C {lab_pin.sym} 4240 1400 0 1 {name=l99b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4220 1700 0 0 {name=MN50 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4200 1700 0 0 {name=l100g lab=r2lb}
-C {lab_pin.sym} 4240 1670 0 1 {name=l100d lab=r2l}
-C {lab_pin.sym} 4240 1730 0 1 {name=l100s lab=vss}
 C {lab_pin.sym} 4240 1700 0 1 {name=l100b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2100 0 0 {name=MP51 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 2100 0 0 {name=l101g lab=rst}
-C {lab_pin.sym} 1820 2070 0 1 {name=l101s lab=vdd}
-C {lab_pin.sym} 1820 2130 0 1 {name=l101d lab=rswb}
+C {lab_pin.sym} 1760 2250 0 0 {name=l101g lab=rst}
+C {lab_pin.sym} 1780 2060 0 0 {name=l101s lab=vdd}
+C {lab_pin.sym} 1890 2250 1 0 {name=l101d lab=rswb}
 C {lab_pin.sym} 1820 2100 0 1 {name=l101b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2400 0 0 {name=MN51 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 2400 0 0 {name=l102g lab=rst}
-C {lab_pin.sym} 1820 2370 0 1 {name=l102d lab=rswb}
-C {lab_pin.sym} 1820 2430 0 1 {name=l102s lab=vss}
+C {lab_pin.sym} 1780 2460 0 0 {name=l102s lab=vss}
 C {lab_pin.sym} 1820 2400 0 1 {name=l102b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 2100 0 0 {name=MP52 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2000 2100 0 0 {name=l103g lab=rswb}
-C {lab_pin.sym} 2040 2070 0 1 {name=l103s lab=vdd}
-C {lab_pin.sym} 2040 2130 0 1 {name=l103d lab=rsw}
+C {lab_pin.sym} 2100 2250 0 1 {name=l103d lab=rsw}
 C {lab_pin.sym} 2040 2100 0 1 {name=l103b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 2400 0 0 {name=MN52 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2000 2400 0 0 {name=l104g lab=rswb}
-C {lab_pin.sym} 2040 2370 0 1 {name=l104d lab=rsw}
-C {lab_pin.sym} 2040 2430 0 1 {name=l104s lab=vss}
 C {lab_pin.sym} 2040 2400 0 1 {name=l104b lab=vss}
