@@ -7,20 +7,20 @@ E {}
 T {PORTS} -760 -680 0 0 0.4 0.4 {}
 T {NON-OVERLAP CORE} -20 -200 0 0 0.4 0.4 {}
 T {INPUT BANK} 1780 -200 0 0 0.4 0.4 {}
-T {DAC1} 1780 580 0 0 0.4 0.4 {}
+T {DAC1} 1780 500 0 0 0.4 0.4 {}
 T {DAC2} 1780 1280 0 0 0.4 0.4 {}
 T {RESET} 1780 1980 0 0 0.4 0.4 {}
 T {p1 rises when clk is high and g2 has risen, 
 that is a gap after p2d fell. p2 mirrors it.} -20 -140 0 0 0.2 0.2 {}
 T {MP2-MN3: p1b carries about 45 fF 
 of PMOS switch gates and wire, and 
-the p1 and cclk drivers.} 180 170 0 0 0.2 0.2 {}
+the p1 and cclk drivers.} 180 480 0 0 0.2 0.2 {}
 T {MP4, MN4: p1 carries about 30 fF of 
 NMOS switch gates and wire, and 
-65 fF of the lag stage's long gates.} 400 170 0 0 0.2 0.2 {}
+65 fF of the lag stage's long gates.} 180 530 0 0 0.2 0.2 {}
 T {MP5, MN5: comparator clock, 
 about 25 fF, on its own driver 
-so that its kick stays off p1.} 620 170 0 0 0.2 0.2 {}
+so that its kick stays off p1.} 180 580 0 0 0.2 0.2 {}
 T {Lag stage. MP6 0.42/1.5 LVT lets p1d fall 
 0.6 to 1.6 ns after p1, the bottom-plate lag. 
 MN6, MN7 are 0.42/8 LVT in series, so p1d 
@@ -42,7 +42,7 @@ inx = p2d or not inen: a disabled bank keeps its bottom plates
 shorted in both phases. Output stages drive two switches, 
 about 15 fF on the NMOS side and 25 fF on the PMOS side.} 1780 -140 0 0 0.2 0.2 {}
 T {r1c = p1d or (p2d and not dac1en), an OAI on s1 and s2. 
-r1h and r1l: p2d, dac1en and the decision.} 1780 640 0 0 0.2 0.2 {}
+r1h and r1l: p2d, dac1en and the decision.} 1780 550 0 0 0.2 0.2 {}
 T {sel = dac2pol in the test mode, d otherwise, 
 through two transmission gates. dac2pol is 
 only high with dac2fix, so the mux never 
