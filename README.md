@@ -120,6 +120,13 @@ second sitting of 2026-12-22, pinned side by side, commit 0c6c36c took 69.9 CPU-
 on two cores. doc/cpu_time.md gives the CPU of each bench and of
 each channel deck's cycle, and doc/notes/channel-cpu-per-cycle.md the attempts.
 
+The current main, at 823d119, ran pinned side by side with the previous main at 51f027b in
+a third sitting on 2026-12-22, clean clones with an empty HOME under GNU time with -v on
+cores 2,3 and 0,1. It took 87.5 CPU-minutes against 87.4 and 45.1 minutes of wall time
+each, a ratio of 1.00, with the same spec/values.csv. The machine was slower than in the
+sittings above. At 45 minutes on two cores, CI's 120 minutes holds for a machine up to 2.6
+times slower than this one.
+
 ## Use
 
 | Command | What it does |

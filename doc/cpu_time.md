@@ -100,3 +100,18 @@ The leak bench went from 45 to 197 s, inl from 51 to 123 s, the input-pair fault
 91 s and the block runs of conv_short by about 110 s. The ratio of 0.72 at a59d118 is the
 same as in the first sitting. 0c6c36c gave the same spec/values.csv as its clean-clone
 run on eight cores.
+
+## Sheets drawn with wires
+
+The levelbuf and phasegen sheets were redrawn with wires at 823d119, and xschem writes the
+same netlists as before. The whole `.ci/run` of 823d119 and of the previous main at
+51f027b ran at the same time on 2026-12-22, each on a clean clone with an empty HOME,
+pinned to two cores of its own (0,1 for 51f027b, 2,3 for 823d119).
+
+| Commit | Wall (min) | CPU (min) | Ratio to 51f027b |
+|---|---|---|---|
+| 51f027b | 45.1 | 87.4 | 1 |
+| 823d119 | 45.1 | 87.5 | 1.00 |
+
+Both gave the same spec/values.csv. The machine was slower than in the sittings above, so
+these figures are compared only with each other.
