@@ -2,8 +2,9 @@
 
 The levelbuf and phasegen sheets connected every device by net labels. A first redraw of
 levelbuf with wires on 2026-12-22 split the vdd rail into three nets, and the build step
-stopped on it. The wired rail carried no label, so xschem gave it a net name of its own,
-and the body labels and the port named two other vdd nets.
+stopped on it. That drawing was reverted without a record of its cause. A group of wires
+that carries no label or port of its net gets a net name of its own from xschem, which
+splits a rail in this way.
 
 Fix: every group of connected wires carries one label or port of its net's name, and the
 redrawn sheets were checked against the netlists written before the redraw. At 823d119 the
